@@ -1,0 +1,18 @@
+* ------------------------------------------------------------------------------
+* agree_fast.sp   whole modulator at +50% input, fast mode
+* ------------------------------------------------------------------------------
+.include rig.spice
+
+.param fclk=5.12e6
+xrig clk bit vdda rig fast=1 fclk={fclk} vin=0.3 nclk=193
+
+.tran 1n 37.9u
+.save v(clk) v(bit)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata dclevel_fast_p50.txt v(clk) v(bit)
+.endc
+.end

@@ -1,0 +1,18 @@
+* ------------------------------------------------------------------------------
+* agree_quiet.sp   whole modulator at +50% input, quiet mode
+* ------------------------------------------------------------------------------
+.include rig.spice
+
+.param fclk=1.28e6
+xrig clk bit vdda rig fast=0 fclk={fclk} vin=0.3 nclk=193
+
+.tran 1n 151.6u
+.save v(clk) v(bit)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata dclevel_quiet_p50.txt v(clk) v(bit)
+.endc
+.end
