@@ -7,31 +7,35 @@
 * The loop is opened at the comparator: y comes from the bench, so that each
 * p2 integrates exactly one full-scale step. Clock 1 moves x1 to -0.12 V, then
 * +0.6 V with y = -1 and -0.6 V with y = +1 alternate, and x1 steps by 0.24 V.
-.subckt steprig X1P X1N P2 params: fast=0 fclk=1.28e6
+* As in the rig, the run starts from 0 V and the supplies ramp in 1 us.
+.subckt steprig X1P X1N P2 params: fast=0 fclk=1.28e6 tramp=1u
 .param per={1/fclk}
-vdda  vdda  0     {vdd}
-vddd  vddd  0     {vddd}
-vcm   cm0   0     {vdd/2}
+vdda  vdda  0     pwl(0 0 {tramp} {vdd})
+vddd  vddd  0     pwl(0 0 {tramp} {vddd})
+vcm   cm0   0     pwl(0 0 {tramp} {vdd/2})
 rcm   cm0   vcm   10
-vrp   rp0   0     {vdd/2+0.3}
+vrp   rp0   0     pwl(0 0 {tramp} {vdd/2+0.3})
 rrp   rp0   vrefp 10
-vrn   rn0   0     {vdd/2-0.3}
+vrn   rn0   0     pwl(0 0 {tramp} {vdd/2-0.3})
 rrn   rn0   vrefn 10
-ibias vdda  ibias 5u
-vinp  inp0  0     pwl(0 {vdd/2} {1.25*per-1n} {vdd/2} {1.25*per} {vdd/2+0.3} {2.25*per-1n} {vdd/2+0.3}
-+                     {2.25*per} {vdd/2-0.3} {3.25*per-1n} {vdd/2-0.3} {3.25*per} {vdd/2+0.3}) r={1.25*per}
+ibias vdda  ibias pwl(0 0 {tramp} 5u)
+vinp  inp0  0     pwl(0 0 {tramp} {vdd/2} {tramp+1.25*per-1n} {vdd/2} {tramp+1.25*per} {vdd/2+0.3}
++                     {tramp+2.25*per-1n} {vdd/2+0.3} {tramp+2.25*per} {vdd/2-0.3}
++                     {tramp+3.25*per-1n} {vdd/2-0.3} {tramp+3.25*per} {vdd/2+0.3}) r={tramp+1.25*per}
 rinp  inp0  vinp  100
-vinn  inn0  0     pwl(0 {vdd/2} {1.25*per-1n} {vdd/2} {1.25*per} {vdd/2-0.3} {2.25*per-1n} {vdd/2-0.3}
-+                     {2.25*per} {vdd/2+0.3} {3.25*per-1n} {vdd/2+0.3} {3.25*per} {vdd/2-0.3}) r={1.25*per}
+vinn  inn0  0     pwl(0 0 {tramp} {vdd/2} {tramp+1.25*per-1n} {vdd/2} {tramp+1.25*per} {vdd/2-0.3}
++                     {tramp+2.25*per-1n} {vdd/2-0.3} {tramp+2.25*per} {vdd/2+0.3}
++                     {tramp+3.25*per-1n} {vdd/2+0.3} {tramp+3.25*per} {vdd/2-0.3}) r={tramp+1.25*per}
 rinn  inn0  vinn  100
-vy    y0    0     pwl(0 {vddd} {1.5*per+5n} {vddd} {1.5*per+5.2n} 0 {2.5*per+5n} 0
-+                     {2.5*per+5.2n} {vddd} {3.5*per+5n} {vddd} {3.5*per+5.2n} 0) r={1.5*per+5.2n}
+vy    y0    0     pwl(0 0 {tramp} {vddd} {tramp+1.5*per+5n} {vddd} {tramp+1.5*per+5.2n} 0
++                     {tramp+2.5*per+5n} 0 {tramp+2.5*per+5.2n} {vddd}
++                     {tramp+3.5*per+5n} {vddd} {tramp+3.5*per+5.2n} 0) r={tramp+1.5*per+5.2n}
 ry    y0    y     1k
-vclk  clk0  0     pulse(0 {vddd} {0.5*per} 150p 150p {0.5*per-150p} {per})
+vclk  clk0  0     pulse(0 {vddd} {tramp+0.5*per} 150p 150p {0.5*per-150p} {per})
 rclk  clk0  clk   50
-vmode mode0 0     {fast*vddd}
+vmode mode0 0     pwl(0 0 {tramp} {fast*vddd})
 rmode mode0 mode  1k
-vrst  rstn  0     {vddd}
+vrst  rstn  0     pwl(0 0 {tramp} {vddd})
 
 xclk  clk mode y P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
 +     P1M P1MB P2M P2MB STROBE MODEB vddd 0 clkgen
@@ -48,12 +52,12 @@ xcmp  X2P X2N STROBE rstn bit bitb vdda vddd 0 comparator
 xf x1pf x1nf p2f steprig fast=1 fclk=5.12e6
 xq x1pq x1nq p2q steprig fast=0 fclk=1.28e6
 
-.tran 0.1n 7.9u
+.tran 1n 12u uic
 .save v(x1pf) v(x1nf) v(p2f) v(x1pq) v(x1nq) v(p2q)
 
 * Settling runs from the rising edge of p2 to the last entry into a band of
 * 0.1% of the 0.24 V step about the value at the end of p2, on the up step
-* of clock 8 and the down step of clock 9.
+* of clock 12 and the down step of clock 13.
 .control
 run
 let band = 0.24m
@@ -62,9 +66,9 @@ let band = 0.24m
 let x1 = v(x1pf) - v(x1nf)
 let per = 1/5.12e6
 let worst = 0
-foreach clock 8 9
-  let tlo = ($clock - 0.1)*per
-  let thi = ($clock + 0.5)*per - 1n
+foreach clock 12 13
+  let tlo = 1u + ($clock - 0.1)*per
+  let thi = 1u + ($clock + 0.5)*per - 1n
   meas tran t0 when v(p2f)=0.6 rise=1 from=$&tlo
   meas tran final find x1 at=$&thi
   let err = abs(x1 - final)
@@ -81,9 +85,9 @@ let step_fast_mv = (before - final)*1e3
 let x1 = v(x1pq) - v(x1nq)
 let per = 1/1.28e6
 let worst = 0
-foreach clock 8 9
-  let tlo = ($clock - 0.1)*per
-  let thi = ($clock + 0.5)*per - 1n
+foreach clock 12 13
+  let tlo = 1u + ($clock - 0.1)*per
+  let thi = 1u + ($clock + 0.5)*per - 1n
   meas tran t0 when v(p2q)=0.6 rise=1 from=$&tlo
   meas tran final find x1 at=$&thi
   let err = abs(x1 - final)

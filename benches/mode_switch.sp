@@ -3,46 +3,47 @@
 * ------------------------------------------------------------------------------
 .include ../spice/modulator.spice
 
-.param fq=1.28e6 ff=5.12e6 tsw={0.5/fq+24/fq}
+.param fq=1.28e6 ff=5.12e6 tramp=1u tsw={tramp+0.5/fq+24/fq}
 
-vdda  vdda  0     {vdd}
-vddd  vddd  0     {vddd}
-vcm   cm0   0     {vdd/2}
+* supplies ramp from 0 V as in the rig
+vdda  vdda  0     pwl(0 0 {tramp} {vdd})
+vddd  vddd  0     pwl(0 0 {tramp} {vddd})
+vcm   cm0   0     pwl(0 0 {tramp} {vdd/2})
 rcm   cm0   vcm   10
-vrp   rp0   0     {vdd/2+0.3}
+vrp   rp0   0     pwl(0 0 {tramp} {vdd/2+0.3})
 rrp   rp0   vrefp 10
-vrn   rn0   0     {vdd/2-0.3}
+vrn   rn0   0     pwl(0 0 {tramp} {vdd/2-0.3})
 rrn   rn0   vrefn 10
-ibias vdda  ibias 5u
-vinp  inp0  0     {vdd/2}
+ibias vdda  ibias pwl(0 0 {tramp} 5u)
+vinp  inp0  0     pwl(0 0 {tramp} {vdd/2})
 rinp  inp0  vinp  100
-vinn  inn0  0     {vdd/2}
+vinn  inn0  0     pwl(0 0 {tramp} {vdd/2})
 rinn  inn0  vinn  100
 
 * 24 quiet clocks, then the fast clock and MODE together
-vclkq clkq  0     pulse(0 {vddd} {0.5/fq} 150p 150p {0.5/fq-150p} {1/fq} 24)
+vclkq clkq  0     pulse(0 {vddd} {tramp+0.5/fq} 150p 150p {0.5/fq-150p} {1/fq} 24)
 vclkf clk0  clkq  pulse(0 {vddd} {tsw+0.5/ff} 150p 150p {0.5/ff-150p} {1/ff} 81)
 rclk  clk0  clk   50
 vmode mode0 0     pwl(0 0 {tsw} 0 {tsw+200p} {vddd})
 rmode mode0 mode  1k
-vrst  rst0  0     pwl(0 0 100n 0 100.2n {vddd})
+vrst  rst0  0     pwl(0 0 {tramp+0.25/fq} 0 {tramp+0.25/fq+200p} {vddd})
 rrst  rst0  rstn  1k
 xdut  vinp vinn vrefp vrefn vcm ibias clk mode rstn bit vdda vddd 0 modulator
 
-.tran 1n 35u
+.tran 10n 36u uic
 .save v(clk) v(vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vcmi) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 * A node has settled once it stays within 2 mV of its value over the last
 * microsecond; integrator outputs are sampled at the end of each p2.
 .control
 run
-let tsw = 0.5/1.28e6 + 24/1.28e6
+let tsw = 1u + 0.5/1.28e6 + 24/1.28e6
 let worst = 0
 foreach node xdut.vbn xdut.vbp xdut.vcmi
-  meas tran final avg v($node) from=34u to=35u
+  meas tran final avg v($node) from=35u to=36u
   let err = abs(v($node) - final)
   let tlast = tsw
-  meas tran tlast when err=2m cross=last from=$&tsw to=35u
+  meas tran tlast when err=2m cross=last from=$&tsw to=36u
   if tlast - tsw > worst
     let worst = tlast - tsw
   end

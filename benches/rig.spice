@@ -3,26 +3,29 @@
 * ------------------------------------------------------------------------------
 .include ../spice/modulator.spice
 
-* References come from a buffer of 10 ohm, the input from a 100 ohm driver.
-.subckt rig CLK BIT VDDA params: fast=0 fclk=1.28e6 vin=0 nclk=193 trst=100n
-vdda  VDDA  0     {vdd}
-vddd  vddd  0     {vddd}
-vcm   cm0   0     {vdd/2}
+* The latches make the operating point fail, so every run starts from 0 V
+* (tran with uic) and the supplies ramp in 1 us. RST_N is released and the
+* clock starts once they are up. References come from a buffer of 10 ohm,
+* the input from a 100 ohm driver.
+.subckt rig CLK BIT VDDA params: fast=0 fclk=1.28e6 vin=0 nclk=193 tramp=1u
+vdda  VDDA  0     pwl(0 0 {tramp} {vdd})
+vddd  vddd  0     pwl(0 0 {tramp} {vddd})
+vcm   cm0   0     pwl(0 0 {tramp} {vdd/2})
 rcm   cm0   vcm   10
-vrp   rp0   0     {vdd/2+0.3}
+vrp   rp0   0     pwl(0 0 {tramp} {vdd/2+0.3})
 rrp   rp0   vrefp 10
-vrn   rn0   0     {vdd/2-0.3}
+vrn   rn0   0     pwl(0 0 {tramp} {vdd/2-0.3})
 rrn   rn0   vrefn 10
-ibias VDDA  ibias 5u
-vinp  inp0  0     {vdd/2+vin/2}
+ibias VDDA  ibias pwl(0 0 {tramp} 5u)
+vinp  inp0  0     pwl(0 0 {tramp} {vdd/2+vin/2})
 rinp  inp0  vinp  100
-vinn  inn0  0     {vdd/2-vin/2}
+vinn  inn0  0     pwl(0 0 {tramp} {vdd/2-vin/2})
 rinn  inn0  vinn  100
-vclk  clk0  0     pulse(0 {vddd} {0.5/fclk} 150p 150p {0.5/fclk-150p} {1/fclk} {nclk})
+vclk  clk0  0     pulse(0 {vddd} {tramp+0.5/fclk} 150p 150p {0.5/fclk-150p} {1/fclk} {nclk})
 rclk  clk0  CLK   50
-vmode mode0 0     {fast*vddd}
+vmode mode0 0     pwl(0 0 {tramp} {fast*vddd})
 rmode mode0 mode  1k
-vrst  rst0  0     pwl(0 0 {trst} 0 {trst+200p} {vddd})
+vrst  rst0  0     pwl(0 0 {tramp+0.25/fclk} 0 {tramp+0.25/fclk+200p} {vddd})
 rrst  rst0  rstn  1k
 xdut  vinp vinn vrefp vrefn vcm ibias CLK mode rstn BIT VDDA vddd 0 modulator
 .ends rig

@@ -29,7 +29,7 @@ vrst  rst0  0     pwl(0 0 {tclk-0.2u} 0 {tclk-0.2u+200p} {vddd})
 rrst  rst0  rstn  1k
 xdut  vinp vinn vrefp vrefn vcm ibias clk mode rstn bit vdda vddd 0 modulator
 
-.tran 1n 153.8u
+.tran 20n 153.8u uic
 .save v(clk) v(bit) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 * Each integrator's output common mode is sampled at the end of p2 of every

@@ -1,0 +1,88 @@
+# speedswitch-modulator
+
+speedswitch-modulator is the general-purpose ADC of a microcontroller on IHP SG13G2 at 1.2 V. It is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator in a feedback (Boser-Wooley) loop with a resonator, followed by a sinc3 decimator. The MODE pin selects the quiet mode (fs 1.28 MHz, OSR 128, 5 kHz band, 40 kS/s) or the fast mode (fs 5.12 MHz, OSR 64, 40 kHz band, 320 kS/s). Full scale is ±0.6 V differential about VCM, set by the bench reference. Every device is sg13_lv and every capacitor cap_cmim.
+
+## 1 Design
+
+```
+          VREFP VREFN            VCM   IBIAS  MODE
+              |   |               |      |      |
+VINP --+   +--+---+--+     +------+--+   |   +--+-------+
+       +-->|   int1  |---->|  int2   |   +-->|  bias    |--> VBP VBPC VBNC VBN VCMI
+VINN --+   | sc+ota1 |     | sc+ota2 |----+  +----------+
+           +----^----+     +----^----+    |
+                |  y (DAC)  -g x2 |  y    v
+                +-----------------+--[comparator]--> BIT --> [sinc3] --> DATA, VALID
+CLK --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE
+RST_N --> presets the SR latch to BIT = 1 (and clears the decimator)
+```
+
+The loop is
+
+    x1[n+1] = x1[n] + a1 u[n] - b1 y[n] VREF - g x2[n]
+    x2[n+1] = x2[n] + a2 x1[n] - b2 y[n] VREF
+    y[n]    = sgn(x2[n])
+
+with a1 = b1 = 0.2, a2 = 0.4, b2 = 0.16 and g = 0.0005 (quiet) or 0.002 (fast). Both integrators are delaying and bottom-plate sampled. They sample in p1 and integrate in p2. The comparator fires at the start of p1, and its SR latch holds y through p2, where the DAC switches use it. The first integrator shares Cs (1 pF a side) between the input and the DAC, so the DC gain is VIN / VREF whatever Cs / Ci is. MODE switches in three more equal legs of every OTA current source, so each device keeps its current density in both modes, and it switches in three more resonator units.
+
+The first OTA was sized from the nonideal integrator model of Davis and Fischer, "Behavioral modeling of delta-sigma modulators" (section 3), written as real-number SystemVerilog in model/ and swept over GBW and slew rate by `make sweep` (section 4).
+
+## 2 Ports
+
+The ports of the modulator are listed in the following table.
+
+| Port | Dir | Domain | Description |
+|---|---|---|---|
+| VINP, VINN | in | analog | input, ±0.6 V differential full scale about VCM |
+| VREFP, VREFN | in | analog | bench reference, VCM ± 0.3 V |
+| VCM | in | analog | output common mode, VDDA / 2 |
+| IBIAS | in | analog | 5 µA bench current into the bias bank |
+| CLK | in | VDDD | sample clock, 1.28 or 5.12 MHz, 50% duty |
+| MODE | in | VDDD | 0 quiet, 1 fast |
+| RST_N | in | VDDD | reset, active low, presets BIT = 1 |
+| BIT | out | VDDD | bitstream, 1 for +VREF |
+| DATA[15:0], VALID | out | VDDD | decimator word and its strobe (not built yet) |
+| VDDA, VDDD, VSS | supply | | 1.08 to 1.32 V, VDDD equal to VDDA |
+
+DATA is a two's-complement word in which ±0.6 V reads as ±32768 in both modes. The quiet-mode sinc3 sum (gain 32^3) is used as it is, the fast-mode sum (gain 16^3) is shifted left by three bits, and both are clipped to +32767, so a positive full-scale input never wraps to a negative code. The decimator keeps a 17-bit state on ±1 bits.
+
+## 3 Blocks
+
+Every leaf cell is an xschem schematic in xschem/, and the levels above are SPICE subcircuits in spice/. The blocks are listed in the following table.
+
+| Cell | File | Contents |
+|---|---|---|
+| ota1 | xschem/ota1.sch | folded cascode, PMOS input pair, boosted NMOS cascodes, switched-capacitor CMFB, MODE legs |
+| ota2 | xschem/ota2.sch | ota1's topology at one third of the current |
+| int1_sc | xschem/int1_sc.sch | Cs 1 pF, Ci 5 pF (five 1 pF units), four 2.5 fF resonator units a side, switches |
+| int2_sc | xschem/int2_sc.sch | Cs2a 0.2 pF, Cs2b 0.08 pF, Ci2 0.5 pF a side, switches |
+| comparator | xschem/comparator.sch | StrongARM latch on VDDA, NAND SR latch on VDDD with the RST_N preset |
+| clkgen | xschem/clkgen.sch | non-overlapping phases with early phases, DAC and MODE gating, drivers |
+| bias | xschem/bias.sch | wide-swing cascoded mirror bank from IBIAS, VCMI |
+| int1, int2 | spice/int1.spice, spice/int2.spice | each OTA with its capacitor network |
+| modulator | spice/modulator.spice | the whole analog circuit |
+
+The schematics are written by the drafting scripts in scripts/schematics/ from their size tables, and each says so. Their netlists are made by `make netlist` into build/netlist/.
+
+Schematic netlists carry junction areas and estimated wire loads. The kit's MOS model computes the source and drain areas and perimeters of a pre-layout device from its width and finger count when none are given, so the schematics give none. Wire loads are cap_cpara devices (model cparasitic, which follows the capacitor corner) on every internal net of a cell, estimated as 1 fF for each device terminal on the net and at least 2 fF, with 5 to 10 fF on the bottom plates of the 1 pF capacitors. Nets between cells get their loads in the SPICE levels: 15 to 20 fF on summing nodes, integrator outputs and phases, and 10 fF on bias lines.
+
+## 4 Results
+
+RESULTS
+
+## 5 Running
+
+The project needs the `signoff` command, which judges what the project builds: it runs every bench at the corners of the locked limits and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+The main job and the tests are run as follows.
+
+    make netlist model && signoff run signoff/modulator.toml
+    make test
+
+.ci/run installs the packages, builds the netlists and the model, runs `make test` and then `signoff run signoff/modulator.toml`, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`, and `make modulator CORNER=ss MODE=fast` prints the DC level of the whole modulator at +50% input.
+
+CPU
+
+## 6 Open items
+
+signoff/pending lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the calibrated model and its rows (sndr_model, dc_model and the agreement figures), the decimator and its flow, the drawn first-integrator core, and the four planted faults.
