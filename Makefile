@@ -8,7 +8,7 @@ CONFIG := signoff/modulator.toml
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist modulator test signoff clean
+.PHONY: all netlist schematics modulator test signoff clean
 
 include model/model.mk
 
@@ -25,6 +25,10 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 	@test -s $@
 
 netlist: $(NETLISTS)
+
+# The schematics are written by their drafting scripts, which hold the sizes.
+schematics:
+	for script in clkgen comparator integrators ota_bias; do python3 scripts/schematics/$$script.py || exit 1; done
 
 # ==============================================================================
 # Whole modulator at one corner

@@ -27,7 +27,114 @@ therefore inverted, which turns the second-order loop unstable. Each Ci now
 runs from its summing node to the output of the same side, and the summing
 node of the positive path drives the inverting input of the OTA.
 
+1.2 Operating point of the latches
+----------------------------------
+
+The first whole-modulator runs computed an operating point with the clocks
+at rest. The cross-coupled NAND gates of clkgen and the SR latch of the
+comparator have two stable states, and gmin and source stepping both failed.
+ngspice then fell back to a transient operating point, which converged for
+one copy of the modulator but not for two (the power and int1_settle decks).
+Every transistor run of the whole circuit now starts from 0 V with uic, the
+supplies, references and bias current ramp in 1 us, and RST_N is released
+and the clock started once they are up. The block benches of the clock
+generator and the comparator start with uic for the same reason.
+
+1.3 Nodes with no DC path
+-------------------------
+
+The resonator units that are switched off in the quiet mode, and every
+capacitor plate behind an open switch, have no DC path. The operating point
+of the noise bench failed on them, even for int1_sc alone. The simulator
+option rshunt = 1e12 puts 1 TOhm on every node, which moves the summing
+nodes by about 9 uV over a 150 us run and adds no noise in the band that is
+integrated.
+
+1.4 Relative tolerance of the long runs
+---------------------------------------
+
+A relative tolerance of 1e-3 halved the run time of a 193-clock transient,
+and the fast-mode DC level at +50% moved by only 0.05 mV against 1e-4. The
+quiet-mode run at 0% then stopped at 20.7 us with a time step too small at
+the common-mode reference. Every run keeps reltol = 1e-4 with the gear
+method, and the four runs of modulator_tt are started side by side instead.
+
+1.5 Noise held at the end of p2
+-------------------------------
+
+The first noise bench took the noise of the integrator output x1 in p2 and
+referred it to the input through a1. That gave 92.5 uVrms in band at tt,
+because it counts the noise of the virtual ground, which is not kept: in p1
+the summing node is driven again by the OTA. The state that the next clock
+keeps is the charge on Ci, so the bench now integrates the voltage across
+both Ci, which is (Cs + Cp) / Ci times the summing-node noise. The same
+circuit then gives 20.1 uVrms.
+
+1.6 Gain of the first OTA
+-------------------------
+
+A plain folded cascode reached only 52 to 55 dB, because the intrinsic gain
+of an sg13_lv NMOS is about 20 to 30 at the lengths that fit the headroom.
+Each NMOS cascode got a two-transistor booster (a PMOS level shift and an
+NMOS common-source stage), which holds the fold node near 0.2 V. The first
+sizing still gave 45 dB in the fast mode at ss and 85 C, a crossing outside
+CI, so the cascodes were resized for 56 dB there.
+
+1.7 Mode change and the CMFB
+----------------------------
+
+With every sink leg of the fast mode switched onto the CMFB control node,
+the charge shared on each change of MODE upset the output common mode for
+about 6 us. Only the quiet leg is now under CMFB control, and the three fast
+legs take VBN from the bias bank.
+
+1.8 Clock generator delays
+--------------------------
+
+The first delay elements discharged cap_cmim capacitors through long NMOS
+devices. The capacitor's corner spread of 10% added to that of the NMOS,
+and the early-phase lead varied by a factor of 1.68 from ss to ff, too much
+for the window of 0.5 to 1 ns. NMOS gate capacitors track the oxide of the
+long devices, and the ratio fell to about 1.3.
+
+1.9 Comparator offset
+---------------------
+
+The first StrongARM sizing had an offset of 8.1 mV rms in 20 mismatch
+samples at tt. A larger input pair and latch brought it to 4.2 mV rms
+(largest 9.5 mV), against the 20 mV that the loop shapes away.
+
+1.10 Noise and flicker of the first OTA
+---------------------------------------
+
+With the first sizing the noise bench gave 20.1 uVrms at tt against the
+limit of 20, and 75 uVrms of in-band flicker against 5 in the budget. The
+booster devices (a PMOS source of 1.2/1 um and an NMOS of 0.15/2.4 um) gave
+about half of the flicker and 15% of the white noise, because booster noise
+reaches the input through the low intrinsic gain of the kit. The boosters
+got devices of 8/5 um and 0.5/6 um, the sinks and sources moved to gm/ID 10
+with L of 4 and 2 um, and the input pair to L = 0.35 um at gm/ID 25. The
+bench then gave 15.1, 12.3 and 19.4 uVrms at tt, ss and ff, and 35 uVrms of
+flicker at tt. The flicker record at ff (267 uVrms) is not trusted: at 85 C
+junction leakage rolls the integrator off below about 1 kHz, so the band
+record is not the charge held on Ci there.
+
 2 Attempts at missed limits
 ===========================
 
-No limit has been missed after three attempts.
+2.1 Full-scale settling in the fast mode (int1_settle.settle_fast_ns)
+---------------------------------------------------------------------
+
+The first integrator must settle a full-scale step to 0.1% within 80 ns in
+the fast mode. At the start of p2 the bottom plates of Cs move by 0.6 V a
+side, the summing nodes and, through Ci, the outputs jump the wrong way, and
+the OTA slews back with an overshoot of about 60 mV that the boosted
+cascodes recover from slowly. The records so far are:
+
+1. First sizing: 73.0 ns at tt (ss and ff not run).
+2. Resizing for noise (section 1.10), which shortened the input pair: 53.5
+   ns at tt, 91.4 ns at ss and 57.9 ns at ff.
+
+The row stands in signoff/pending with 91.4 ns at ss. No change has been
+aimed at it yet. The next attempts are a larger slew current in the fast
+legs and an early connection of the top plates ahead of the DAC switches.

@@ -8,6 +8,7 @@ E {}
 T {------------------------------------------------------------
 bias.sch   mirror bank, cascode gates and input level
 ------------------------------------------------------------} -400 -500 0 0 0.5 0.5 {}
+T {Written by scripts/schematics/ota_bias.py, which holds the sizes.} -400 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IBIAS}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=MODE}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=MODEB}
@@ -24,7 +25,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=NREF}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=NREF}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
-T {NMOS unit, 5 uA, gm/ID 14} 160 60 0 0 0.2 0.2 {}
+T {NMOS unit, 5 uA, gm/ID 10} 160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MNREFC l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 620 0 0 0 {name=l6 lab=IBIAS}
@@ -55,7 +56,7 @@ C {lab_pin.sym} 1560 230 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 1520 260 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 1560 290 0 1 {name=l23 lab=PSRC1}
 C {lab_pin.sym} 1560 260 0 1 {name=l24 lab=VDDA}
-T {PMOS unit, 5 uA, gm/ID 14} 1500 320 0 0 0.2 0.2 {}
+T {PMOS unit, 5 uA, gm/ID 10} 1500 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 1 {name=l25 lab=NSINK2}
 C {lab_pin.sym} 1080 520 0 0 {name=l26 lab=NREF}
@@ -73,7 +74,7 @@ C {lab_pin.sym} 1120 750 0 1 {name=l33 lab=VDDA}
 C {lab_pin.sym} 1080 780 0 0 {name=l34 lab=VBPC}
 C {lab_pin.sym} 1120 810 0 1 {name=l35 lab=VBPC}
 C {lab_pin.sym} 1120 780 0 1 {name=l36 lab=VDDA}
-T {strong inversion, 0.18 V across the sources} 1060 840 0 0 0.2 0.2 {}
+T {strong inversion, 0.22 V across the sources} 1060 840 0 0 0.2 0.2 {}
 T {VBN and VBNC} 1900 -150 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l37 lab=VDDA}
@@ -98,7 +99,7 @@ C {lab_pin.sym} 2460 230 0 1 {name=l49 lab=FOLD}
 C {lab_pin.sym} 2420 260 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} 2460 290 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 2460 260 0 1 {name=l52 lab=VSS}
-T {NMOS unit, gm/ID 14} 2400 320 0 0 0.2 0.2 {}
+T {NMOS unit, gm/ID 10} 2400 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 520 0 0 {name=MLSR l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 1 {name=l53 lab=SHIFT}
 C {lab_pin.sym} 1980 520 0 0 {name=l54 lab=FOLD}

@@ -8,6 +8,7 @@ E {}
 T {------------------------------------------------------------
 ota1.sch   folded-cascode OTA of the first integrator
 ------------------------------------------------------------} -400 -500 0 0 0.5 0.5 {}
+T {Written by scripts/schematics/ota_bias.py, which holds the sizes.} -400 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=OUTP}
@@ -31,7 +32,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VDDA}
-T {30 uA, gm/ID 14} 160 60 0 0 0.2 0.2 {}
+T {30 uA, gm/ID 10} 160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MTAIL1 l=2u w=144u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l5 lab=VDDA}
 C {lab_pin.sym} 620 0 0 0 {name=l6 lab=PFAST}
@@ -43,7 +44,7 @@ C {lab_pin.sym} 220 230 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 180 260 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 220 290 0 1 {name=l11 lab=FOLDN}
 C {lab_pin.sym} 220 260 0 1 {name=l12 lab=TAIL}
-T {15 uA, gm/ID 20, 80 um2 against flicker} 160 320 0 0 0.2 0.2 {}
+T {15 uA, gm/ID 25, short L for low Cgs} 160 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=MINN l=0.35u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 620 260 0 0 {name=l14 lab=INN}
@@ -56,7 +57,7 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 1080 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1120 30 0 1 {name=l19 lab=SRCP}
 C {lab_pin.sym} 1120 0 0 1 {name=l20 lab=VDDA}
-T {15 uA, gm/ID 14} 1060 60 0 0 0.2 0.2 {}
+T {15 uA, gm/ID 10, low gm against noise} 1060 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 0 {name=MSP1 l=2u w=72u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=PFAST}
@@ -80,13 +81,13 @@ C {lab_pin.sym} 1120 490 0 1 {name=l33 lab=OUTP}
 C {lab_pin.sym} 1080 520 0 0 {name=l34 lab=BOOSTP}
 C {lab_pin.sym} 1120 550 0 1 {name=l35 lab=FOLDP}
 C {lab_pin.sym} 1120 520 0 1 {name=l36 lab=VSS}
-T {60 uA fast, gm/ID 19, Vdsat 0.13 V} 1060 580 0 0 0.2 0.2 {}
+T {60 uA fast, gm/ID 20, gate area slows the booster} 1060 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 520 0 0 {name=MFP0 l=4u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 490 0 1 {name=l37 lab=FOLDP}
 C {lab_pin.sym} 1520 520 0 0 {name=l38 lab=CTRL}
 C {lab_pin.sym} 1560 550 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1560 520 0 1 {name=l40 lab=VSS}
-T {30 uA, gm/ID 14, L 2 um against flicker} 1500 580 0 0 0.2 0.2 {}
+T {30 uA, gm/ID 10, L 4 um against flicker} 1500 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 780 0 0 {name=MFP1 l=4u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 750 0 1 {name=l41 lab=FOLDP}
 C {lab_pin.sym} 1080 780 0 0 {name=l42 lab=NFAST}
@@ -94,30 +95,30 @@ C {lab_pin.sym} 1120 810 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1120 780 0 1 {name=l44 lab=VSS}
 T {three more legs} 1060 840 0 0 0.2 0.2 {}
 T {OUTP cascode booster} 1900 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MLSP l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MLSP l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l45 lab=SHIFTP}
 C {lab_pin.sym} 1980 0 0 0 {name=l46 lab=FOLDP}
 C {lab_pin.sym} 2020 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l48 lab=SHIFTP}
-T {1 uA, weak inversion} 1960 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 0 0 0 {name=MLSIP l=5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 uA, weak inversion} 1960 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 0 0 0 {name=MLSIP l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 -30 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} 2420 0 0 0 {name=l50 lab=VBP}
 C {lab_pin.sym} 2460 30 0 1 {name=l51 lab=SHIFTP}
 C {lab_pin.sym} 2460 0 0 1 {name=l52 lab=VDDA}
-T {1 uA, a fifth of the unit} 2400 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MAP l=12u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5 uA, a tenth of the unit} 2400 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MAP l=6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 230 0 1 {name=l53 lab=BOOSTP}
 C {lab_pin.sym} 1980 260 0 0 {name=l54 lab=SHIFTP}
 C {lab_pin.sym} 2020 290 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 2020 260 0 1 {name=l56 lab=VSS}
-T {strong inversion, fold node 0.2 V} 1960 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 260 0 0 {name=MAIP l=5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong inversion, fold node 0.24 V} 1960 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 260 0 0 {name=MAIP l=5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 230 0 1 {name=l57 lab=VDDA}
 C {lab_pin.sym} 2420 260 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 2460 290 0 1 {name=l59 lab=BOOSTP}
 C {lab_pin.sym} 2460 260 0 1 {name=l60 lab=VDDA}
-T {1 uA, a fifth of the unit} 2400 320 0 0 0.2 0.2 {}
+T {2 uA, gm/ID 10, 40 um2 against flicker} 2400 320 0 0 0.2 0.2 {}
 T {OUTN branch} 2800 -150 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MSN0 l=2u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -30 0 1 {name=l61 lab=VDDA}
@@ -162,25 +163,25 @@ C {lab_pin.sym} 2920 810 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 2920 780 0 1 {name=l88 lab=VSS}
 T {three more legs} 2860 840 0 0 0.2 0.2 {}
 T {OUTN cascode booster} 3700 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=MLSN l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=MLSN l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -30 0 1 {name=l89 lab=SHIFTN}
 C {lab_pin.sym} 3780 0 0 0 {name=l90 lab=FOLDN}
 C {lab_pin.sym} 3820 30 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 3820 0 0 1 {name=l92 lab=SHIFTN}
 T {as MLSP} 3760 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4240 0 0 0 {name=MLSIN l=5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 0 0 0 {name=MLSIN l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4260 -30 0 1 {name=l93 lab=VDDA}
 C {lab_pin.sym} 4220 0 0 0 {name=l94 lab=VBP}
 C {lab_pin.sym} 4260 30 0 1 {name=l95 lab=SHIFTN}
 C {lab_pin.sym} 4260 0 0 1 {name=l96 lab=VDDA}
 T {as MLSIP} 4200 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 260 0 0 {name=MAN l=12u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 260 0 0 {name=MAN l=6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 230 0 1 {name=l97 lab=BOOSTN}
 C {lab_pin.sym} 3780 260 0 0 {name=l98 lab=SHIFTN}
 C {lab_pin.sym} 3820 290 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 3820 260 0 1 {name=l100 lab=VSS}
 T {as MAP} 3760 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4240 260 0 0 {name=MAIN l=5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 260 0 0 {name=MAIN l=5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4260 230 0 1 {name=l101 lab=VDDA}
 C {lab_pin.sym} 4220 260 0 0 {name=l102 lab=VBP}
 C {lab_pin.sym} 4260 290 0 1 {name=l103 lab=BOOSTN}
@@ -377,9 +378,13 @@ C {lab_pin.sym} 1540 4050 0 1 {name=l224 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 4280 0 0 {name=CWTAIL model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1100 4250 0 1 {name=l225 lab=TAIL}
 C {lab_pin.sym} 1100 4310 0 1 {name=l226 lab=VSS}
-T {The boosters hold each fold node near 0.2 V, one NMOS gate-source
+T {The boosters hold each fold node near 0.24 V, one NMOS gate-source
 voltage below the level shift, so VBNC is not used here.} -400 100 0 0 0.3 0.3 {}
 T {The sink legs of the fast mode take VBN, not CTRL, so that switching
 them in does not share charge with the control node.} -400 180 0 0 0.3 0.3 {}
 T {The switched capacitors are refreshed to VCM - VBN in p2 and join
 the fixed ones in p1.} -400 260 0 0 0.3 0.3 {}
+T {The loop-model sweep (make sweep) needs a GBW of 1.25 MHz and a slew rate of
+2.5 V/us quiet, 5 MHz and 5 V/us fast. The p2 loop crosses over at 28.5 and
+74.8 MHz at tt (ota1_loop), and the branch currents slew about 18 and 74 V/us,
+so the margin is over ten times: the 0.1% settling rows size this OTA.} -400 340 0 0 0.3 0.3 {}

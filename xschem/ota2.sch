@@ -8,6 +8,7 @@ E {}
 T {------------------------------------------------------------
 ota2.sch   folded-cascode OTA of the second integrator
 ------------------------------------------------------------} -400 -500 0 0 0.5 0.5 {}
+T {Written by scripts/schematics/ota_bias.py, which holds the sizes.} -400 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=OUTP}
@@ -31,7 +32,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VDDA}
-T {10 uA, gm/ID 14} 160 60 0 0 0.2 0.2 {}
+T {10 uA, gm/ID 10} 160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MTAIL1 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l5 lab=VDDA}
 C {lab_pin.sym} 620 0 0 0 {name=l6 lab=PFAST}
@@ -56,7 +57,7 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 1080 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1120 30 0 1 {name=l19 lab=SRCP}
 C {lab_pin.sym} 1120 0 0 1 {name=l20 lab=VDDA}
-T {5 uA, gm/ID 14} 1060 60 0 0 0.2 0.2 {}
+T {5 uA, gm/ID 10} 1060 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 0 {name=MSP1 l=2u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=PFAST}
@@ -86,7 +87,7 @@ C {lab_pin.sym} 1560 490 0 1 {name=l37 lab=FOLDP}
 C {lab_pin.sym} 1520 520 0 0 {name=l38 lab=CTRL}
 C {lab_pin.sym} 1560 550 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1560 520 0 1 {name=l40 lab=VSS}
-T {10 uA, gm/ID 14} 1500 580 0 0 0.2 0.2 {}
+T {10 uA, gm/ID 10} 1500 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 780 0 0 {name=MFP1 l=4u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 750 0 1 {name=l41 lab=FOLDP}
 C {lab_pin.sym} 1080 780 0 0 {name=l42 lab=NFAST}
@@ -111,7 +112,7 @@ C {lab_pin.sym} 2020 230 0 1 {name=l53 lab=BOOSTP}
 C {lab_pin.sym} 1980 260 0 0 {name=l54 lab=SHIFTP}
 C {lab_pin.sym} 2020 290 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 2020 260 0 1 {name=l56 lab=VSS}
-T {strong inversion, fold node 0.2 V} 1960 320 0 0 0.2 0.2 {}
+T {strong inversion, fold node 0.24 V} 1960 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 260 0 0 {name=MAIP l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 230 0 1 {name=l57 lab=VDDA}
 C {lab_pin.sym} 2420 260 0 0 {name=l58 lab=VBP}
@@ -377,7 +378,7 @@ C {lab_pin.sym} 1540 4050 0 1 {name=l224 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 4280 0 0 {name=CWTAIL model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1100 4250 0 1 {name=l225 lab=TAIL}
 C {lab_pin.sym} 1100 4310 0 1 {name=l226 lab=VSS}
-T {The boosters hold each fold node near 0.2 V, one NMOS gate-source
+T {The boosters hold each fold node near 0.24 V, one NMOS gate-source
 voltage below the level shift, so VBNC is not used here.} -400 100 0 0 0.3 0.3 {}
 T {The sink legs of the fast mode take VBN, not CTRL, so that switching
 them in does not share charge with the control node.} -400 180 0 0 0.3 0.3 {}

@@ -66,11 +66,24 @@ The schematics are written by the drafting scripts in scripts/schematics/ from t
 
 Schematic netlists carry junction areas and estimated wire loads. The kit's MOS model computes the source and drain areas and perimeters of a pre-layout device from its width and finger count when none are given, so the schematics give none. Wire loads are cap_cpara devices (model cparasitic, which follows the capacitor corner) on every internal net of a cell, estimated as 1 fF for each device terminal on the net and at least 2 fF, with 5 to 10 fF on the bottom plates of the 1 pF capacitors. Nets between cells get their loads in the SPICE levels: 15 to 20 fF on summing nodes, integrator outputs and phases, and 10 fF on bias lines.
 
-## 4 Results
+## 4 Sizing of the first OTA
+
+The loop model applies the nonideal integrator of the reference on behavioural modelling to both integrators: the input gain G0 = A0 / (A0 + 1 + α) and the leak P0 = (A0 + 1) / (A0 + 1 + α), then linear settling, slewing followed by linear settling, or slewing alone in the half period, then the clip at the saturation level. `make sweep` runs it over the GBW and slew rate of ota1 with A0 = 60 dB, a saturation level of ±0.4 V and 14 µVrms (quiet) or 20 µVrms (fast) of input noise, at -6 dBFS, and averages four seeds of 2^16 clocks for each point. It takes the least GBW and slew rate at which that point and every faster one stay within 0.5 dB of ideal settling. The result is given in the following table (model, `make sweep`).
+
+| Mode | Ideal settling | Least GBW | Least slew rate | SNDR there | Time constant |
+|---|---|---|---|---|---|
+| Quiet | 83.25 dB | 1.25 MHz | 2.5 V/µs | 83.02 dB | 159 ns |
+| Fast | 72.94 dB | 5 MHz | 5 V/µs | 72.93 dB | 40 ns |
+
+Slewing sets the limit. Incomplete linear settling only scales a1, b1 and g together, and the one-bit loop does not mind that, so SNDR tolerates a long time constant. The settling rows of the specification (0.1% of a full-scale step within 320 ns quiet and 80 ns fast) need about 46 ns and 11 ns, and they size ota1. OTA1_FIGURES
+
+The ideal loop gives 87.7 to 88.8 dB SQNR in the quiet mode and 73.4 to 73.8 dB in the fast mode at -6 dBFS (model, `make sweep`, tones at 0.15 to 0.75 of the band edge), with peaks of 0.33 V on x1 and 0.20 V on x2.
+
+## 5 Results
 
 RESULTS
 
-## 5 Running
+## 6 Running
 
 The project needs the `signoff` command, which judges what the project builds: it runs every bench at the corners of the locked limits and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -83,6 +96,6 @@ The main job and the tests are run as follows.
 
 CPU
 
-## 6 Open items
+## 7 Open items
 
 signoff/pending lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the calibrated model and its rows (sndr_model, dc_model and the agreement figures), the decimator and its flow, the drawn first-integrator core, and the four planted faults.
