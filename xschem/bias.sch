@@ -8,7 +8,6 @@ E {}
 T {------------------------------------------------------------
 bias.sch   mirror bank, cascode gates and input level
 ------------------------------------------------------------} -400 -500 0 0 0.5 0.5 {}
-T {Written by scripts/schematics/ota_bias.py, which holds the sizes.} -400 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IBIAS}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=MODE}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=MODEB}
@@ -20,7 +19,7 @@ C {opin.sym} -400 -160 0 0 {name=p8 lab=VCMI}
 C {iopin.sym} -400 -140 0 0 {name=p9 lab=VDDA}
 C {iopin.sym} -400 -120 0 0 {name=p10 lab=VSS}
 T {reference} 100 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNREF l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNREF l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=NREF}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=NREF}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=VSS}
@@ -33,7 +32,7 @@ C {lab_pin.sym} 660 30 0 1 {name=l7 lab=NREF}
 C {lab_pin.sym} 660 0 0 1 {name=l8 lab=VSS}
 T {stacked diode, cascode gate of the sinks} 600 60 0 0 0.2 0.2 {}
 T {VBP and VBPC} 1000 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MN1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MN1 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l9 lab=NSINK1}
 C {lab_pin.sym} 1080 0 0 0 {name=l10 lab=NREF}
 C {lab_pin.sym} 1120 30 0 1 {name=l11 lab=VSS}
@@ -51,13 +50,13 @@ C {lab_pin.sym} 1080 260 0 0 {name=l18 lab=VBPC}
 C {lab_pin.sym} 1120 290 0 1 {name=l19 lab=VBP}
 C {lab_pin.sym} 1120 260 0 1 {name=l20 lab=VDDA}
 T {PMOS cascode unit, gm/ID 18} 1060 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 260 0 0 {name=MP1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 260 0 0 {name=MP1 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 230 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 1520 260 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 1560 290 0 1 {name=l23 lab=PSRC1}
 C {lab_pin.sym} 1560 260 0 1 {name=l24 lab=VDDA}
 T {PMOS unit, 5 uA, gm/ID 10} 1500 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MN2 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 1 {name=l25 lab=NSINK2}
 C {lab_pin.sym} 1080 520 0 0 {name=l26 lab=NREF}
 C {lab_pin.sym} 1120 550 0 1 {name=l27 lab=VSS}
@@ -76,7 +75,7 @@ C {lab_pin.sym} 1120 810 0 1 {name=l35 lab=VBPC}
 C {lab_pin.sym} 1120 780 0 1 {name=l36 lab=VDDA}
 T {strong inversion, 0.22 V across the sources} 1060 840 0 0 0.2 0.2 {}
 T {VBN and VBNC} 1900 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP3 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l37 lab=VDDA}
 C {lab_pin.sym} 1980 0 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 2020 30 0 1 {name=l39 lab=PSRC3}
@@ -94,7 +93,7 @@ C {lab_pin.sym} 1980 260 0 0 {name=l46 lab=VBNC}
 C {lab_pin.sym} 2020 290 0 1 {name=l47 lab=FOLD}
 C {lab_pin.sym} 2020 260 0 1 {name=l48 lab=VSS}
 T {NMOS cascode unit, fast density} 1960 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 260 0 0 {name=MN3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 260 0 0 {name=MN3 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 230 0 1 {name=l49 lab=FOLD}
 C {lab_pin.sym} 2420 260 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} 2460 290 0 1 {name=l51 lab=VSS}
@@ -125,7 +124,7 @@ C {lab_pin.sym} 2460 810 0 1 {name=l67 lab=VBNC}
 C {lab_pin.sym} 2460 780 0 1 {name=l68 lab=VDDA}
 T {1 uA load} 2400 840 0 0 0.2 0.2 {}
 T {VCMI} 2800 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MP5 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MP5 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -30 0 1 {name=l69 lab=VDDA}
 C {lab_pin.sym} 2880 0 0 0 {name=l70 lab=VBP}
 C {lab_pin.sym} 2920 30 0 1 {name=l71 lab=PSRC5}

@@ -8,7 +8,6 @@ E {}
 T {------------------------------------------------------------
 ota1.sch   folded-cascode OTA of the first integrator
 ------------------------------------------------------------} -400 -500 0 0 0.5 0.5 {}
-T {Written by scripts/schematics/ota_bias.py, which holds the sizes.} -400 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=OUTP}
@@ -27,13 +26,13 @@ C {ipin.sym} -400 -20 0 0 {name=p15 lab=P2B}
 C {iopin.sym} -400 0 0 0 {name=p16 lab=VDDA}
 C {iopin.sym} -400 20 0 0 {name=p17 lab=VSS}
 T {input stage} 100 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MTAIL0 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MTAIL0 l=1.5u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VDDA}
 T {30 uA, gm/ID 10} 160 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MTAIL1 l=2u w=144u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MTAIL1 l=1.5u w=108u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l5 lab=VDDA}
 C {lab_pin.sym} 620 0 0 0 {name=l6 lab=PFAST}
 C {lab_pin.sym} 660 30 0 1 {name=l7 lab=TAIL}
@@ -52,13 +51,13 @@ C {lab_pin.sym} 660 290 0 1 {name=l15 lab=FOLDP}
 C {lab_pin.sym} 660 260 0 1 {name=l16 lab=TAIL}
 T {matched to MINP} 600 320 0 0 0.2 0.2 {}
 T {OUTP branch} 1000 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MSP0 l=2u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MSP0 l=1.5u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 1080 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1120 30 0 1 {name=l19 lab=SRCP}
 C {lab_pin.sym} 1120 0 0 1 {name=l20 lab=VDDA}
 T {15 uA, gm/ID 10, low gm against noise} 1060 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 0 {name=MSP1 l=2u w=72u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 0 {name=MSP1 l=1.5u w=54u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=PFAST}
 C {lab_pin.sym} 1560 30 0 1 {name=l23 lab=SRCP}
@@ -82,13 +81,13 @@ C {lab_pin.sym} 1080 520 0 0 {name=l34 lab=BOOSTP}
 C {lab_pin.sym} 1120 550 0 1 {name=l35 lab=FOLDP}
 C {lab_pin.sym} 1120 520 0 1 {name=l36 lab=VSS}
 T {60 uA fast, gm/ID 20, gate area slows the booster} 1060 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 520 0 0 {name=MFP0 l=4u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 520 0 0 {name=MFP0 l=3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 490 0 1 {name=l37 lab=FOLDP}
 C {lab_pin.sym} 1520 520 0 0 {name=l38 lab=CTRL}
 C {lab_pin.sym} 1560 550 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1560 520 0 1 {name=l40 lab=VSS}
 T {30 uA, gm/ID 10, L 4 um against flicker} 1500 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 780 0 0 {name=MFP1 l=4u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 780 0 0 {name=MFP1 l=3u w=54u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 750 0 1 {name=l41 lab=FOLDP}
 C {lab_pin.sym} 1080 780 0 0 {name=l42 lab=NFAST}
 C {lab_pin.sym} 1120 810 0 1 {name=l43 lab=VSS}
@@ -120,13 +119,13 @@ C {lab_pin.sym} 2460 290 0 1 {name=l59 lab=BOOSTP}
 C {lab_pin.sym} 2460 260 0 1 {name=l60 lab=VDDA}
 T {2 uA, gm/ID 10, 40 um2 against flicker} 2400 320 0 0 0.2 0.2 {}
 T {OUTN branch} 2800 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MSN0 l=2u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MSN0 l=1.5u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -30 0 1 {name=l61 lab=VDDA}
 C {lab_pin.sym} 2880 0 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 2920 30 0 1 {name=l63 lab=SRCN}
 C {lab_pin.sym} 2920 0 0 1 {name=l64 lab=VDDA}
 T {as MSP0} 2860 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 0 0 0 {name=MSN1 l=2u w=72u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 0 0 0 {name=MSN1 l=1.5u w=54u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 -30 0 1 {name=l65 lab=VDDA}
 C {lab_pin.sym} 3320 0 0 0 {name=l66 lab=PFAST}
 C {lab_pin.sym} 3360 30 0 1 {name=l67 lab=SRCN}
@@ -150,13 +149,13 @@ C {lab_pin.sym} 2880 520 0 0 {name=l78 lab=BOOSTN}
 C {lab_pin.sym} 2920 550 0 1 {name=l79 lab=FOLDN}
 C {lab_pin.sym} 2920 520 0 1 {name=l80 lab=VSS}
 T {as MCNP} 2860 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3340 520 0 0 {name=MFN0 l=4u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3340 520 0 0 {name=MFN0 l=3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3360 490 0 1 {name=l81 lab=FOLDN}
 C {lab_pin.sym} 3320 520 0 0 {name=l82 lab=CTRL}
 C {lab_pin.sym} 3360 550 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 3360 520 0 1 {name=l84 lab=VSS}
 T {as MFP0} 3300 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 780 0 0 {name=MFN1 l=4u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 780 0 0 {name=MFN1 l=3u w=54u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 750 0 1 {name=l85 lab=FOLDN}
 C {lab_pin.sym} 2880 780 0 0 {name=l86 lab=NFAST}
 C {lab_pin.sym} 2920 810 0 1 {name=l87 lab=VSS}
@@ -384,7 +383,3 @@ T {The sink legs of the fast mode take VBN, not CTRL, so that switching
 them in does not share charge with the control node.} -400 180 0 0 0.3 0.3 {}
 T {The switched capacitors are refreshed to VCM - VBN in p2 and join
 the fixed ones in p1.} -400 260 0 0 0.3 0.3 {}
-T {The loop-model sweep (make sweep) needs a GBW of 1.25 MHz and a slew rate of
-2.5 V/us quiet, 5 MHz and 5 V/us fast. The p2 loop crosses over at 28.5 and
-74.8 MHz at tt (ota1_loop), and the branch currents slew about 18 and 74 V/us,
-so the margin is over ten times: the 0.1% settling rows size this OTA.} -400 340 0 0 0.3 0.3 {}
