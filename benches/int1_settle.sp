@@ -14,10 +14,13 @@ vdda  vdda  0     pwl(0 0 {tramp} {vdd})
 vddd  vddd  0     pwl(0 0 {tramp} {vddd})
 vcm   cm0   0     pwl(0 0 {tramp} {vdd/2})
 rcm   cm0   vcm   10
+ccm   vcm   0     100p
 vrp   rp0   0     pwl(0 0 {tramp} {vdd/2+0.3})
 rrp   rp0   vrefp 10
+crp   vrefp 0     100p
 vrn   rn0   0     pwl(0 0 {tramp} {vdd/2-0.3})
 rrn   rn0   vrefn 10
+crn   vrefn 0     100p
 ibias vdda  ibias pwl(0 0 {tramp} 5u)
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2} {tramp+1.25*per-1n} {vdd/2} {tramp+1.25*per} {vdd/2+0.3}
 +                     {tramp+2.25*per-1n} {vdd/2+0.3} {tramp+2.25*per} {vdd/2-0.3}
@@ -57,7 +60,8 @@ xq x1pq x1nq p2q steprig fast=0 fclk=1.28e6
 
 * Settling runs from the rising edge of p2 to the last entry into a band of
 * 0.1% of the 0.24 V step about the value at the end of p2, on the up step
-* of clock 12 and the down step of clock 13.
+* of clock 12 and the down step of clock 13. A step that never enters the
+* band counts as settling through the whole of p2.
 .control
 run
 let band = 0.24m
@@ -72,6 +76,7 @@ foreach clock 12 13
   meas tran t0 when v(p2f)=0.6 rise=1 from=$&tlo
   meas tran final find x1 at=$&thi
   let err = abs(x1 - final)
+  let tin = thi
   meas tran tin when err=$&band cross=last from=$&t0 to=$&thi
   if tin - t0 > worst
     let worst = tin - t0
@@ -91,6 +96,7 @@ foreach clock 12 13
   meas tran t0 when v(p2q)=0.6 rise=1 from=$&tlo
   meas tran final find x1 at=$&thi
   let err = abs(x1 - final)
+  let tin = thi
   meas tran tin when err=$&band cross=last from=$&t0 to=$&thi
   if tin - t0 > worst
     let worst = tin - t0

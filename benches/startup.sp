@@ -10,10 +10,13 @@ vdda  vdda  0     pwl(0 0 {tramp} {vdd})
 vddd  vddd  0     pwl(0 0 {tramp} {vddd})
 vcm   cm0   0     pwl(0 0 {tramp} {vdd/2})
 rcm   cm0   vcm   10
+ccm   vcm   0     100p
 vrp   rp0   0     pwl(0 0 {tramp} {vdd/2+0.3})
 rrp   rp0   vrefp 10
+crp   vrefp 0     100p
 vrn   rn0   0     pwl(0 0 {tramp} {vdd/2-0.3})
 rrn   rn0   vrefn 10
+crn   vrefn 0     100p
 ibias vdda  ibias pwl(0 0 {tramp} 5u)
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2})
 rinp  inp0  vinp  100

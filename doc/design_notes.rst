@@ -119,6 +119,16 @@ flicker at tt. The flicker record at ff (267 uVrms) is not trusted: at 85 C
 junction leakage rolls the integrator off below about 1 kHz, so the band
 record is not the charge held on Ci there.
 
+1.11 Time step at the common-mode reference
+-------------------------------------------
+
+In the whole CI run the fast-mode run of modulator_tt at -50% stopped at
+22.6 us, and startup at ss at 3.3 us, with a time step too small at the VCM
+node of the bench. That node had only the 10 ohm source resistance against
+the charge that the CMFB and resonator switches take from it every phase.
+The references and VCM now carry 100 pF of decoupling, as the output of a
+reference buffer would.
+
 2 Attempts at missed limits
 ===========================
 
@@ -133,7 +143,9 @@ cascodes recover from slowly. The records so far are:
 
 1. First sizing: 73.0 ns at tt (ss and ff not run).
 2. Resizing for noise (section 1.10), which shortened the input pair: 53.5
-   ns at tt, 91.4 ns at ss and 57.9 ns at ff.
+   ns at tt, 91.4 ns at ss and 57.9 ns at ff. The whole CI run gave 54.6
+   ns at tt and 58.5 ns at ff, and at ss the fast step found no entry into
+   the band by the end of p2.
 
 The row stands in signoff/pending with 91.4 ns at ss. No change has been
 aimed at it yet. The next attempts are a larger slew current in the fast

@@ -40,7 +40,7 @@ signoff/pending.
      - Resonator -g x2 into the first integrator (Cr against Ci), g = 0.002
        fast and 0.0005 quiet.
      - tests/test_model.py ``test_ideal_loop_sqnr`` feeds the ideal loop's
-       bitstream to the spectrum code. RESULT_R1 sndr_model, which will
+       bitstream to the spectrum code. It passes in every CI run. sndr_model, which will
        print the ideal SQNR beside the row figures, is not built yet.
    * - R2
      - One CI run: a settling profile in each of the 60 dc_model samples costs
@@ -64,15 +64,22 @@ signoff/pending.
      - serious
      - RST_N presets the SR latch to BIT = 1.
      - measure.dclevel fails a run in which BIT lies between 20% and 80% of
-       VDDD at a strobe of the window (tests/test_dclevel.py). RESULT_R4
+       VDDD at a strobe of the window (tests/test_dclevel.py). In the
+       modulator_tt and agree runs every one of the 193 decisions was valid
+       at 0 V input too.
    * - R5
      - Quiet to fast at ss: three dropped words only flush the filter while
        the bias and both CMFB loops move by four.
      - serious
      - VALID low for 6 words after a MODE change; bias and output common
        modes settle within 9 µs.
-     - benches/mode_switch.sp prints the settling times. RESULT_R5 The
-       decimator's mid-word MODE case is not built yet.
+     - benches/mode_switch.sp prints the settling times. At tt (schematic,
+       ``signoff sim`` of mode_switch) the output common modes of int1 and
+       int2 settle within 2 mV in 1.4 and 1.2 µs, but a bias line takes
+       15.8 µs against the 9 µs of the plan. The 6-word hold-off of VALID
+       (18.75 µs fast) still covers it, and the miss stands in
+       signoff/pending. ss and ff were not run. The decimator's mid-word
+       MODE case is not built yet.
    * - R6
      - -3 dBFS sine with 20 mV comparator offset: x2 reaches 0.41 V against
        ±0.4 V at ss.
@@ -86,20 +93,24 @@ signoff/pending.
        the stretch row is at risk.
      - minor
      - Budget redone with g and a noise factor of 3.
-     - noise bench at every corner. RESULT_R7
+     - noise bench at every corner: 15.0, 12.2 and 19.3 µVrms at tt, ss and
+       ff against 20 (whole CI run). The SNDR rows wait for sndr_model.
    * - R8
      - Folded-cascode noise factor above 2 when the fast mode only multiplies
        the current in the same devices.
      - minor
      - Three more equal legs at the same current density.
      - The noise bench prints the shares of the input pair, the folding sinks
-       and the PMOS sources. RESULT_R8
+       and the PMOS sources: 35, 17 and 18% at tt (whole CI run).
    * - R9
      - Power-up: a switched CMFB capacitor of a quarter of the fixed one
        leaves 14 mV after 16 clocks.
      - minor
      - Switched CMFB capacitor equal to the fixed one in both OTAs.
-     - startup row at every corner. RESULT_R9
+     - startup row at every corner: 5 clocks at tt and 7 at ff in the whole
+       CI run, 7 at ss in a ``signoff sim`` run. The whole run at ss stopped
+       on a time step too small, which the reference decoupling now added
+       is meant to cure; it has not been run again.
    * - S1
      - Quiet mode, input at or above +0.6 V: BIT stays 1 and DATA wraps to
        0x8000 with VALID asserted, while the planned bench inputs never give
@@ -121,7 +132,8 @@ signoff/pending.
        two phases and divides by OSR. Flicker is taken apart over 10 Hz to
        5 kHz for the model.
      - tests/test_noise.py checks that two 1 pF capacitors sampled in both
-       phases give 4kT/(Cs OSR). RESULT_S2
+       phases give 4kT/(Cs OSR). The bench gives 19.3 µVrms at worst (ff),
+       of which 7.5 µVrms at tt is the sampling phase.
    * - S3
      - In p1 Cs is cut off from the summing node, so the loop gain crosses
        over about 1.9 times higher and an OTA with 60 degrees in p2 may have
@@ -129,7 +141,8 @@ signoff/pending.
      - serious
      - ota1_loop and ota2_loop also run the p1 network, and the project's
        own rows require 60 degrees there in both modes.
-     - RESULT_S3
+     - The p1 margins are 68.0 (ota1, fast, ss) and 73.5 degrees (ota2,
+       quiet, ss) at worst, against 60 (whole CI run).
    * - S4
      - The DATA code for full scale was undefined and differs by eight
        between modes, so after a MODE change the CPU reads the same voltage

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import sheet_analog as gen
 
-BIAS = dict(un_w=4, un_l=4, up_w=8, up_l=2, nrc_w=1.5, nrc_l=1,
+BIAS = dict(un_w=3, un_l=3, up_w=6, up_l=1.5, nrc_w=1.5, nrc_l=1,
             pc_w=10, pc_l=0.5, pc_ng=1, nc_w=3, nc_l=0.5, nc_ng=1,
             bpc_w=1.5, bpc_l=1.4,
             ls_w=5, ls_l=0.5, bi_w=4, bi_l=5, a_w=0.5, a_l=12,
@@ -14,7 +14,7 @@ BIAS = dict(un_w=4, un_l=4, up_w=8, up_l=2, nrc_w=1.5, nrc_l=1,
 
 OTA1 = dict(title="folded-cascode OTA of the first integrator",
             units=dict(tail=6, src=3, fold=6),
-            up_w=8, up_l=2, un_w=4, un_l=4,
+            up_w=6, up_l=1.5, un_w=3, un_l=3,
             in_w=80, in_l=0.35, in_ng=8,
             pc_w=10, pc_l=0.5, pc_ng=1,
             nc_w=80, nc_l=1, nc_ng=8,
@@ -28,7 +28,7 @@ OTA1 = dict(title="folded-cascode OTA of the first integrator",
             notes=dict(tail="30 uA, gm/ID 10", pair="15 uA, gm/ID 25, short L for low Cgs",
                        src="15 uA, gm/ID 10, low gm against noise", pc="15 uA a leg, gm/ID 18, Vdsat 0.13 V",
                        nc="60 uA fast, gm/ID 20, gate area slows the booster",
-                       fold="30 uA, gm/ID 10, L 4 um against flicker",
+                       fold="30 uA, gm/ID 10, L 3 um against flicker",
                        ls="0.5 uA, weak inversion", bi="0.5 uA, a tenth of the unit",
                        ai="2 uA, gm/ID 10, 40 um2 against flicker",
                        a="strong inversion, fold node 0.24 V"))

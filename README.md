@@ -75,13 +75,41 @@ The loop model applies the nonideal integrator of the reference on behavioural m
 | Quiet | 83.25 dB | 1.25 MHz | 2.5 V/µs | 83.02 dB | 159 ns |
 | Fast | 72.94 dB | 5 MHz | 5 V/µs | 72.93 dB | 40 ns |
 
-Slewing sets the limit. Incomplete linear settling only scales a1, b1 and g together, and the one-bit loop does not mind that, so SNDR tolerates a long time constant. The settling rows of the specification (0.1% of a full-scale step within 320 ns quiet and 80 ns fast) need about 46 ns and 11 ns, and they size ota1. OTA1_FIGURES
+Slewing sets the limit. Incomplete linear settling only scales a1, b1 and g together, and the one-bit loop does not mind that, so SNDR tolerates a long time constant. The settling rows of the specification (0.1% of a full-scale step within 320 ns quiet and 80 ns fast) need about 46 ns and 11 ns, and they size ota1. ota1 has a p2 loop crossover of 28.5 MHz quiet and 74.8 MHz fast at tt (schematic, ota1_loop), and its branch currents slew about 18 and 74 V/µs (schematic, scratch transient at tt), so the sweep's minimum is met more than ten times over.
 
 The ideal loop gives 87.7 to 88.8 dB SQNR in the quiet mode and 73.4 to 73.8 dB in the fast mode at -6 dBFS (model, `make sweep`, tones at 0.15 to 0.75 of the band edge), with peaks of 0.33 V on x1 and 0.20 V on x2.
 
 ## 5 Results
 
-RESULTS
+The figures below come from one whole run of .ci/run on a clean clone with an empty HOME, before the last fixes listed after the tables. Every figure is from the schematic, as no block is drawn yet, and each is the worst of tt, ss and ff unless a corner is named. That run ended SIGNOFF FAIL, for the reasons given after the tables.
+
+The block rows are given in the following table.
+
+| Row | Bench figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| noise_quiet | noise.vin_quiet_uvrms (.noise estimate) | at most 20 µVrms | 19.31 | ff (15.04 tt, 12.21 ss) |
+| ota_gain_fast / quiet | ota1_gain | at least 55 dB | 67.5 / 71.0 | ss |
+| ota_pm_fast / quiet (p2) | ota1_loop | at least 60 deg | 84.6 / 82.8 | ff |
+| ota_pm_fast_p1 / quiet_p1 | ota1_loop (project rows) | at least 60 deg | 68.0 / 70.9 | ss |
+| ota2_pm_fast / quiet (p2) | ota2_loop | at least 60 deg | 86.8 / 78.5 | ff |
+| ota2_pm_fast_p1 / quiet_p1 | ota2_loop (project rows) | at least 60 deg | 78.3 / 73.5 | ss |
+| cm_pm_ota1 / ota2 | ota1_loop, ota2_loop | at least 45 deg | 77.2 / 70.0 | tt |
+| settle_fast / quiet | int1_settle | at most 80 / 320 ns | 58.5 / 93.8 at ff | ss not measured |
+| comparator_delay | comparator_decide (project row) | at most 5 ns | 1.40 | ss |
+| power_fast / quiet | power | at most 0.6 / 0.2 mW | 0.433 / 0.140 | tt |
+
+The whole-circuit rows are given in the following table.
+
+| Row | Bench figure | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| modulator_fast | agree_fast.error_pct at +50% | at most 2% FS | 0.043 | 0.058 | 0.043 |
+| modulator_quiet | agree_quiet.error_pct at +50% | at most 2% FS | 0.0057 | 0.0095 | 0.0032 |
+| startup | startup.clocks | at most 16 | 5 | not measured | 7 |
+| modulator_tt | modulator_tt.error_pct at 0 and -50% | at most 2% FS | not measured | | |
+
+modulator_tt was met earlier at tt with 0.049% FS (`signoff sim` of modulator_tt, schematic, all 193 decisions valid in each of the four runs), before the OTAs were resized for noise. In the whole run, its fast run at -50% and the startup run at ss stopped with a time step too small at the common-mode reference, int1_settle at ss found no entry into the band for its fast step, and the clock-generator rows were refused because their deck has no analog supply. The references now carry 100 pF of decoupling as a reference buffer would, the clock rows name VDDD as their only supply, and a fast step that never enters the band counts as settling through the whole of p2. These fixes were not followed by another whole run. The clock generator gave gaps of 1.64 to 2.21 ns and early leads of 0.64 to 0.85 ns over tt, ss and ff, at both clock rates (`signoff sim` of clkgen_phases, schematic).
+
+At tt the noise bench puts 7.5 µVrms in the sampling phase and the rest in the integrating phase, where the input pair, the folding sinks and the PMOS sources give 35, 17 and 18% of the white noise. The plan expected about 14 µVrms, and the bench gives 15.0 because the OTA's noise factor is nearer 4 than 3 with the boosters. The in-band flicker is 37 µVrms against 5 in the plan, which signoff/pending lists. mode_switch, which has no row, gives 1.4 and 1.2 µs for the output common modes of int1 and int2 to settle within 2 mV after a change from quiet to fast at tt, and 15.8 µs for the bias lines.
 
 ## 6 Running
 
@@ -94,7 +122,17 @@ The main job and the tests are run as follows.
 
 .ci/run installs the packages, builds the netlists and the model, runs `make test` and then `signoff run signoff/modulator.toml`, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`, and `make modulator CORNER=ss MODE=fast` prints the DC level of the whole modulator at +50% input.
 
-CPU
+One whole run took 41 minutes of wall time and 249 CPU-minutes on 8 cores. The CPU time of each bench for one corner was measured in `signoff sim` runs on the same machine with other runs going, and is given in the following table.
+
+| Bench | Corners | CPU time each |
+|---|---|---|
+| ota1_gain, ota1_loop, ota2_loop, noise | 3 | under 1 min |
+| comparator_decide, clkgen_phases | 3 | 1 to 3 min |
+| int1_settle | 3 | 15 min |
+| power | 1 | 17 min |
+| agree_fast | 3 | 10 to 17 min |
+| agree_quiet, startup | 3 | 15 min |
+| modulator_tt | 1 | 72 min on four cores, 19 min of wall time |
 
 ## 7 Open items
 
