@@ -26,13 +26,18 @@ class MeasureError(ValueError):
 # ngspice waveforms
 # ==============================================================================
 
+def read_text(path):
+    """Return a file's text, or raise MeasureError when it cannot be read."""
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+
+
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from error
+    text = read_text(path)
 
     lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from .bitstream import MeasureError
+from .bitstream import MeasureError, read_text
 
 # Names of OSDI resistors hold spaces ("nr1_body thermal noise").
 LINE     = re.compile(r"\s*((?:o|i)noise_total[^=]*?)\s*=\s*(\S+)\s*$")
@@ -23,10 +23,7 @@ A1       = 0.2
 def read_record(path):
     """Return the output noise components of one ngspice noise2 print, as a list of (device, part, volts rms)."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from error
+    text = read_text(path)
 
     values = []
     for number, line in enumerate(text.splitlines(), 1):
