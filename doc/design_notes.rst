@@ -127,7 +127,8 @@ In the whole CI run the fast-mode run of modulator_tt at -50% stopped at
 node of the bench. That node had only the 10 ohm source resistance against
 the charge that the CMFB and resonator switches take from it every phase.
 The references and VCM now carry 100 pF of decoupling, as the output of a
-reference buffer would.
+reference buffer would. The fast-mode run at -50% then ran through at tt and gave
+0.051% FS.
 
 2 Attempts at missed limits
 ===========================
