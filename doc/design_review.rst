@@ -109,8 +109,8 @@ signoff/pending.
      - Switched CMFB capacitor equal to the fixed one in both OTAs.
      - startup row at every corner: 5 clocks at tt and 7 at ff in the whole
        CI run, 7 at ss in a ``signoff sim`` run. The whole run at ss stopped
-       on a time step too small, which the reference decoupling now added
-       is meant to cure; it has not been run again.
+       on a time step too small. With the reference decoupling it gave 5
+       clocks at ss (``signoff sim`` of startup).
    * - S1
      - Quiet mode, input at or above +0.6 V: BIT stays 1 and DATA wraps to
        0x8000 with VALID asserted, while the planned bench inputs never give

@@ -107,7 +107,7 @@ The whole-circuit rows are given in the following table.
 | startup | startup.clocks | at most 16 | 5 | not measured | 7 |
 | modulator_tt | modulator_tt.error_pct at 0 and -50% | at most 2% FS | not measured | | |
 
-modulator_tt was met earlier at tt with 0.049% FS (`signoff sim` of modulator_tt, schematic, all 193 decisions valid in each of the four runs), before the OTAs were resized for noise. In the whole run, its fast run at -50% and the startup run at ss stopped with a time step too small at the common-mode reference, int1_settle at ss found no entry into the band for its fast step, and the clock-generator rows were refused because their deck has no analog supply. The references now carry 100 pF of decoupling as a reference buffer would, the clock rows name VDDD as their only supply, and a fast step that never enters the band counts as settling through the whole of p2. These fixes were not followed by another whole run. With the decoupling, the fast run of modulator_tt at -50% that had stopped ran through and gave 0.051% FS at tt (the same deck and netlist run alone in ngspice, schematic). The clock generator gave gaps of 1.64 to 2.21 ns and early leads of 0.64 to 0.85 ns over tt, ss and ff, at both clock rates (`signoff sim` of clkgen_phases, schematic).
+modulator_tt was met earlier at tt with 0.049% FS (`signoff sim` of modulator_tt, schematic, all 193 decisions valid in each of the four runs), before the OTAs were resized for noise. In the whole run, its fast run at -50% and the startup run at ss stopped with a time step too small at the common-mode reference, int1_settle at ss found no entry into the band for its fast step, and the clock-generator rows were refused because their deck has no analog supply. The references now carry 100 pF of decoupling as a reference buffer would, the clock rows name VDDD as their only supply, and a fast step that never enters the band counts as settling through the whole of p2. These fixes were not followed by another whole run. With the decoupling, the fast run of modulator_tt at -50% that had stopped ran through and gave 0.051% FS at tt (the same deck and netlist run alone in ngspice, schematic). startup at ss ran through too, with 5 clocks (`signoff sim` of startup, schematic). The clock generator gave gaps of 1.64 to 2.21 ns and early leads of 0.64 to 0.85 ns over tt, ss and ff, at both clock rates (`signoff sim` of clkgen_phases, schematic).
 
 At tt the noise bench puts 7.5 µVrms in the sampling phase and the rest in the integrating phase, where the input pair, the folding sinks and the PMOS sources give 35, 17 and 18% of the white noise. The plan expected about 14 µVrms, and the bench gives 15.0 because the OTA's noise factor is nearer 4 than 3 with the boosters. The in-band flicker is 37 µVrms against 5 in the plan, which signoff/pending lists. mode_switch, which has no row, gives 1.4 and 1.2 µs for the output common modes of int1 and int2 to settle within 2 mV after a change from quiet to fast at tt, and 15.8 µs for the bias lines.
 
