@@ -6,7 +6,7 @@
 .param fclk=5.12e6
 xrig clk bit vdda rig fast=1 fclk={fclk} vin=0.3 nclk=193
 
-.tran 10n 38.9u uic
+.tran 10n 38.9u 0 2n uic
 .save v(clk) v(bit)
 
 .control

@@ -6,7 +6,7 @@
 .param fclk=1.28e6
 xrig clk bit vdda rig fast=0 fclk={fclk} vin=0.3 nclk=193
 
-.tran 20n 152.6u uic
+.tran 20n 152.6u 0 2n uic
 .save v(clk) v(bit)
 
 .control

@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 .include ../spice/int1.spice
 .include ../spice/int2.spice
+.include refs.spice
 
 * The loop is opened at the comparator: y comes from the bench, so that each
 * p2 integrates exactly one full-scale step. Clock 1 moves x1 to -0.12 V, then
@@ -10,18 +11,7 @@
 * As in the rig, the run starts from 0 V and the supplies ramp in 1 us.
 .subckt steprig X1P X1N P2 params: fast=0 fclk=1.28e6 tramp=1u
 .param per={1/fclk}
-vdda  vdda  0     pwl(0 0 {tramp} {vdd})
-vddd  vddd  0     pwl(0 0 {tramp} {vddd})
-vcm   cm0   0     pwl(0 0 {tramp} {vdd/2})
-rcm   cm0   vcm   10
-ccm   vcm   0     100p
-vrp   rp0   0     pwl(0 0 {tramp} {vdd/2+0.3})
-rrp   rp0   vrefp 10
-crp   vrefp 0     100p
-vrn   rn0   0     pwl(0 0 {tramp} {vdd/2-0.3})
-rrn   rn0   vrefn 10
-crn   vrefn 0     100p
-ibias vdda  ibias pwl(0 0 {tramp} 5u)
+xref  vdda vddd vcm vrefp vrefn ibias refs tramp={tramp}
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2} {tramp+1.25*per-1n} {vdd/2} {tramp+1.25*per} {vdd/2+0.3}
 +                     {tramp+2.25*per-1n} {vdd/2+0.3} {tramp+2.25*per} {vdd/2-0.3}
 +                     {tramp+3.25*per-1n} {vdd/2-0.3} {tramp+3.25*per} {vdd/2+0.3}) r={tramp+1.25*per}
@@ -44,10 +34,10 @@ xclk  clk mode y P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
 +     P1M P1MB P2M P2MB STROBE MODEB vddd 0 clkgen
 xbias ibias mode MODEB VBP VBPC VBNC VBN VCMI vdda 0 bias
 xint1 vinp vinn vrefp vrefn vcm VCMI X2P X2N X1P X1N
-+     P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
 +     VBP VBPC VBNC VBN mode MODEB vdda vddd 0 int1
 xint2 X1P X1N vrefp vrefn vcm VCMI X2P X2N
-+     P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
 +     VBP VBPC VBNC VBN mode MODEB vdda vddd 0 int2
 xcmp  X2P X2N STROBE rstn bit bitb vdda vddd 0 comparator
 .ends steprig
@@ -59,9 +49,12 @@ xq x1pq x1nq p2q steprig fast=0 fclk=1.28e6
 .save v(x1pf) v(x1nf) v(p2f) v(x1pq) v(x1nq) v(p2q)
 
 * Settling runs from the rising edge of p2 to the last entry into a band of
-* 0.1% of the 0.24 V step about the value at the end of p2, on the up step
-* of clock 12 and the down step of clock 13. A step that never enters the
-* band counts as settling through the whole of p2.
+* 0.1% of the 0.24 V step about the value at the end of p2, on an up step
+* and the down step after it. Both are taken about 9 us after the ramp, once
+* VCMI and the summing nodes have reached their operating point: at ss and
+* -40 C that takes some 40 fast clocks, so the fast mode is judged at clocks
+* 44 and 45 and the quiet mode at clocks 12 and 13. A step that never enters
+* the band counts as settling through the whole of p2.
 .control
 run
 let band = 0.24m
@@ -70,7 +63,7 @@ let band = 0.24m
 let x1 = v(x1pf) - v(x1nf)
 let per = 1/5.12e6
 let worst = 0
-foreach clock 12 13
+foreach clock 44 45
   let tlo = 1u + ($clock - 0.1)*per
   let thi = 1u + ($clock + 0.5)*per - 1n
   meas tran t0 when v(p2f)=0.6 rise=1 from=$&tlo

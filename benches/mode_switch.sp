@@ -2,22 +2,12 @@
 * mode_switch.sp   bias and integrator settling after quiet to fast
 * ------------------------------------------------------------------------------
 .include ../spice/modulator.spice
+.include refs.spice
 
 .param fq=1.28e6 ff=5.12e6 tramp=1u tsw={tramp+0.5/fq+24/fq}
 
 * supplies ramp from 0 V as in the rig
-vdda  vdda  0     pwl(0 0 {tramp} {vdd})
-vddd  vddd  0     pwl(0 0 {tramp} {vddd})
-vcm   cm0   0     pwl(0 0 {tramp} {vdd/2})
-rcm   cm0   vcm   10
-ccm   vcm   0     100p
-vrp   rp0   0     pwl(0 0 {tramp} {vdd/2+0.3})
-rrp   rp0   vrefp 10
-crp   vrefp 0     100p
-vrn   rn0   0     pwl(0 0 {tramp} {vdd/2-0.3})
-rrn   rn0   vrefn 10
-crn   vrefn 0     100p
-ibias vdda  ibias pwl(0 0 {tramp} 5u)
+xref  vdda vddd vcm vrefp vrefn ibias refs tramp={tramp}
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2})
 rinp  inp0  vinp  100
 vinn  inn0  0     pwl(0 0 {tramp} {vdd/2})
@@ -33,7 +23,7 @@ vrst  rst0  0     pwl(0 0 {tramp+0.25/fq} 0 {tramp+0.25/fq+200p} {vddd})
 rrst  rst0  rstn  1k
 xdut  vinp vinn vrefp vrefn vcm ibias clk mode rstn bit vdda vddd 0 modulator
 
-.tran 10n 36u uic
+.tran 10n 36u 0 2n uic
 .save v(clk) v(vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vcmi) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 * A node has settled once it stays within 2 mV of its value over the last

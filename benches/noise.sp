@@ -8,7 +8,7 @@
 * p1 leaves the noise sampled across Cs, p2 the noise held on Ci at its end.
 * The figures are an estimate, put together by measure.noise.
 .subckt phase X1P X1N HELD
-+ P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB P1M P1MB P2M P2MB MODE MODEB
++ P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB MODE MODEB
 vdda  vdda  0     {vdd}
 vddd  vddd  0     {vddd}
 vcm   cm0   0     {vdd/2}
@@ -27,7 +27,7 @@ vx2n  x2n   0     {vdd/2}
 
 xbias ibias MODE MODEB vbp vbpc vbnc vbn vcmi vdda 0 bias
 xint1 vinp vinn vrefp vrefn vcm vcmi x2p x2n X1P X1N
-+     P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
 +     vbp vbpc vbnc vbn MODE MODEB vdda vddd 0 int1
 xcl1  X1P   0     cap_cmim w=11.55u l=11.55u m=1
 xcl2  X1N   0     cap_cmim w=11.55u l=11.55u m=1
@@ -47,7 +47,7 @@ ecin  HELD  ha    X1N xint1.sumn -1
 
 * In p1 the OTA is cut off from Cs, so the sampling network is simulated alone
 * with its summing and output nodes held by the bench.
-.subckt sample SENSE P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
+.subckt sample SENSE P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
 vddd  vddd  0     {vddd}
 vcm   vcm   0     {vdd/2}
 vcmi  vcmi  0     0.3
@@ -58,7 +58,7 @@ rinp  inp0  vinp  100 noisy=0
 vinn  inn0  0     {vdd/2}
 rinn  inn0  vinn  100 noisy=0
 xsc   vinp vinn vrefp vrefn vcm vcmi vcm vcm vcmi vcmi vcm vcm
-+     P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB P1M P1MB P2M P2MB vddd 0 int1_sc
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB vddd 0 int1_sc
 
 * differential voltage across both Cs
 etop  sa    0     xsc.topp xsc.botp 1
@@ -71,11 +71,11 @@ vss   lo0   0     0
 rlo   lo0   lo    1k
 
 * sampling phase, and the integrating phase with y = +1 in each mode
-*      X1P   X1N   HELD P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB P1M P1MB P2M P2MB MODE MODEB
-xq     q1p   q1n   qh   lo hi  lo  hi lo  hi  hi  lo   lo  hi   lo  hi   lo  hi   lo   hi    phase
-xf     f1p   f1n   fh   lo hi  lo  hi lo  hi  hi  lo   lo  hi   lo  hi   hi  lo   hi   lo    phase
-*      SENSE P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
-xs     ss    hi lo  hi  lo hi  lo  lo  hi   lo  hi   lo  hi   lo  hi    sample
+*      X1P   X1N   HELD P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB MODE MODEB
+xq     q1p   q1n   qh   lo hi  lo  hi   hi lo  hi  lo   hi  lo   lo  hi   lo  hi   lo  hi   lo   hi    phase
+xf     f1p   f1n   fh   lo hi  lo  hi   hi lo  hi  lo   hi  lo   lo  hi   lo  hi   hi  lo   hi   lo    phase
+*      SENSE P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
+xs     ss    hi lo  hi  lo   lo hi  lo  hi   lo  hi   lo  hi   lo  hi   lo  hi    sample
 
 .control
 noise v(ss) v.xs.vinp dec 20 1k 10g 1

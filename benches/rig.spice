@@ -2,24 +2,16 @@
 * rig.spice   bench sources around the whole modulator
 * ------------------------------------------------------------------------------
 .include ../spice/modulator.spice
+.include refs.spice
 
 * The latches make the operating point fail, so every run starts from 0 V
-* (tran with uic) and the supplies ramp in 1 us. RST_N is released and the
-* clock starts once they are up. References come from a buffer of 10 ohm
-* with 100 pF of decoupling, the input from a 100 ohm driver.
+* (tran with uic) and the supplies ramp in 1 us (refs.spice). RST_N is
+* released and the clock starts once they are up. The input comes from a
+* 100 ohm driver. Every deck on this rig limits the time step to 2 ns: runs
+* whose steps grew to 20 ns between clock edges stopped on a rising edge
+* with a time step too small (doc/design_notes.rst, section 1.11).
 .subckt rig CLK BIT VDDA params: fast=0 fclk=1.28e6 vin=0 nclk=193 tramp=1u
-vdda  VDDA  0     pwl(0 0 {tramp} {vdd})
-vddd  vddd  0     pwl(0 0 {tramp} {vddd})
-vcm   cm0   0     pwl(0 0 {tramp} {vdd/2})
-rcm   cm0   vcm   10
-ccm   vcm   0     100p
-vrp   rp0   0     pwl(0 0 {tramp} {vdd/2+0.3})
-rrp   rp0   vrefp 10
-crp   vrefp 0     100p
-vrn   rn0   0     pwl(0 0 {tramp} {vdd/2-0.3})
-rrn   rn0   vrefn 10
-crn   vrefn 0     100p
-ibias VDDA  ibias pwl(0 0 {tramp} 5u)
+xref  VDDA vddd vcm vrefp vrefn ibias refs tramp={tramp}
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2+vin/2})
 rinp  inp0  vinp  100
 vinn  inn0  0     pwl(0 0 {tramp} {vdd/2-vin/2})

@@ -2,22 +2,12 @@
 * startup.sp   whole modulator from a supply ramp, quiet mode
 * ------------------------------------------------------------------------------
 .include ../spice/modulator.spice
+.include refs.spice
 
 .param fclk=1.28e6 tramp=2u tclk={tramp+0.5u}
 
 * supplies, reference and bias ramp together
-vdda  vdda  0     pwl(0 0 {tramp} {vdd})
-vddd  vddd  0     pwl(0 0 {tramp} {vddd})
-vcm   cm0   0     pwl(0 0 {tramp} {vdd/2})
-rcm   cm0   vcm   10
-ccm   vcm   0     100p
-vrp   rp0   0     pwl(0 0 {tramp} {vdd/2+0.3})
-rrp   rp0   vrefp 10
-crp   vrefp 0     100p
-vrn   rn0   0     pwl(0 0 {tramp} {vdd/2-0.3})
-rrn   rn0   vrefn 10
-crn   vrefn 0     100p
-ibias vdda  ibias pwl(0 0 {tramp} 5u)
+xref  vdda vddd vcm vrefp vrefn ibias refs tramp={tramp}
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2})
 rinp  inp0  vinp  100
 vinn  inn0  0     pwl(0 0 {tramp} {vdd/2})
@@ -32,7 +22,7 @@ vrst  rst0  0     pwl(0 0 {tclk-0.2u} 0 {tclk-0.2u+200p} {vddd})
 rrst  rst0  rstn  1k
 xdut  vinp vinn vrefp vrefn vcm ibias clk mode rstn bit vdda vddd 0 modulator
 
-.tran 20n 153.8u uic
+.tran 20n 153.8u 0 2n uic
 .save v(clk) v(bit) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 * Each integrator's output common mode is sampled at the end of p2 of every

@@ -130,6 +130,60 @@ The references and VCM now carry 100 pF of decoupling, as the output of a
 reference buffer would. The fast-mode run at -50% then ran through at tt and gave
 0.051% FS.
 
+That was not enough. The next whole CI run stopped the quiet-mode run of
+modulator_tt at 0% at 82.6 us and startup at tt at 101.7 us, each on the
+first point of a rising clock edge, again with the trouble at VCM. The
+startup deck of that run, with its netlist unchanged, was rerun alone in
+ngspice with one change at a time: itl4 = 100 stopped at the same 101.719
+us; a maximum step of 5 ns, the KLU solver, VCM from 100 ohm, and abstol =
+100 pA with vntol = 10 uV each ran through with 5 clocks. VCM from 100 ohm
+together with the looser tolerances then stopped the fast-mode runs of
+modulator_tt at 0% and -50% at 4.22 and 19.85 us, again on rising edges.
+That fast run at 0%, cut to 4.6 us, stops in 81 s and was rerun with one
+change at a time: the KLU solver and gmin = 1e-10 stopped at the same
+point; a maximum step of 1 ns, rshunt = 1e9, no VCM capacitor and the
+trapezoidal method ran through. Saving every node, the run shows the
+steps growing to 19.7 ns, the default maximum of a 20 ns print step,
+before the one that lands on the clock edge; from there no step, down to
+2.5e-20 s, converges. "VCM" is only the first node that the convergence
+test reaches, so it names no culprit.
+
+A single passing run proves little, since any change moves every later
+time point. What the stopped runs share is the step limit: each had a 20
+ns print step and so a 20 ns maximum step. agree_fast (10 ns) and
+int1_settle (1 ns) never stopped, though agree_quiet (20 ns) did not stop
+either in its six runs over two whole CI runs. Every whole-modulator deck
+now limits the step to 2 ns, and the tolerances, the solver and the 10 ohm
+VCM source are as before. The next whole CI run is the test of this fix.
+
+1.12 Top-plate switches cut off at ss
+-------------------------------------
+
+At ss, 1.08 V and -40 C the fast full-scale step of int1_settle moved x1 by
+220 mV instead of 240 mV within p2. The top plate of the Cs whose bottom
+plate rises with the DAC jumps to about 0.8 V at the start of p2, and the
+NMOS-only top-plate switch, with its gate at 1.08 V and the summing node at
+0.52 V, barely conducts: the charge crept through it for the whole of p2.
+Every top-plate switch of int1_sc and int2_sc (Cs, Cr, Cs2a, Cs2b, to VCMI
+and to the summing node) is now a transmission gate on P1E and P1EB or P2E
+and P2EB, which clkgen already made. The step then completed (238.6 mV) and
+the noise at tt moved from 15.0 to 15.1 uVrms (`signoff sim` of
+int1_settle and noise, schematic).
+
+1.13 Settling measured before the operating point
+-------------------------------------------------
+
+int1_settle judged the fast mode at clocks 12 and 13, 2.4 us after the
+supply ramp. At ss and -40 C the summing nodes of int1 were then still at
+0.52 V on their way from start-up to VCMI, which left the PMOS tail source
+74 mV, and the step took 89 ns. The same run, continued to 10 us and read
+clock by clock, shows VCMI and the summing nodes reaching 0.33 V after
+about 40 fast clocks (8 us), and from clock 20 on every step settles in 48
+to 50 ns. The bench now judges the fast mode at clocks 44 and 45 and the
+quiet mode at clocks 12 and 13, both about 9 us after the ramp. The slow
+start at ss stays inside the VALID hold-off after reset (3 words, 192 fast
+clocks).
+
 2 Attempts at missed limits
 ===========================
 
@@ -148,6 +202,10 @@ cascodes recover from slowly. The records so far are:
    ns at tt and 58.5 ns at ff, and at ss the fast step found no entry into
    the band by the end of p2.
 
-The row stands in signoff/pending with 91.4 ns at ss. No change has been
-aimed at it yet. The next attempts are a larger slew current in the fast
-legs and an early connection of the top plates ahead of the DAC switches.
+3. Transmission gates for the top-plate switches (section 1.12): 89.0 ns
+   at ss at clocks 12 and 13, with the step now complete; 54.7 ns at tt.
+4. The same circuit judged at its operating point, at clocks 44 and 45
+   (section 1.13): 53.7 ns at tt, 48.2 ns at ss and 58.2 ns at ff
+   (`signoff sim` of int1_settle at each corner, schematic).
+
+The row is met at every corner and has left signoff/pending.

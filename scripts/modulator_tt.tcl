@@ -32,7 +32,7 @@ foreach case $cases {
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $root/benches/rig.spice"
     puts $deck "xrig clk bit vdda rig fast=$fast fclk=$clock vin=$inputs($level) nclk=193"
-    puts $deck ".tran 20n $stop uic"
+    puts $deck ".tran 20n $stop 0 2n uic"
     puts $deck ".save v(clk) v(bit)"
     puts $deck ".control"
     puts $deck "run"

@@ -13,10 +13,10 @@ xbias IBIAS MODE MODEB VBP VBPC VBNC VBN VCMI VDDA VSS bias
 
 * loop
 xint1 VINP VINN VREFP VREFN VCM VCMI X2P X2N X1P X1N
-+     P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
 +     VBP VBPC VBNC VBN MODE MODEB VDDA VDDD VSS int1
 xint2 X1P X1N VREFP VREFN VCM VCMI X2P X2N
-+     P1 P1B P1E P2 P2B P2E P2Y P2YB P2N P2NB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
 +     VBP VBPC VBNC VBN MODE MODEB VDDA VDDD VSS int2
 xcmp  X2P X2N STROBE RST_N BIT BITB VDDA VDDD VSS comparator
 
@@ -31,9 +31,11 @@ xcmi  VCMI   VSS cparasitic c=30f
 xcp1  P1     VSS cparasitic c=20f
 xcp1b P1B    VSS cparasitic c=20f
 xcp1e P1E    VSS cparasitic c=20f
+xcpeb P1EB   VSS cparasitic c=20f
 xcp2  P2     VSS cparasitic c=20f
 xcp2b P2B    VSS cparasitic c=20f
 xcp2e P2E    VSS cparasitic c=20f
+xcqeb P2EB   VSS cparasitic c=20f
 xcp2y P2Y    VSS cparasitic c=15f
 xcpyb P2YB   VSS cparasitic c=15f
 xcp2n P2N    VSS cparasitic c=15f

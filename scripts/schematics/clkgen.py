@@ -51,6 +51,16 @@ def driver(tag, low, out, outb, final, mid, gate=None, gate_note=""):
           note="one stage less than true")
 
 
+def delay(k, tag, cap, inv, start, node, out, key, reset_note, length_note):
+    """Delay stage: a long NMOS discharges an NMOS gate capacitor, and an
+    inverter that trips near VT restores the edge; a PMOS resets it fast."""
+    s.pmos("MP%s%d" % (tag, k), node, start, "VDDD", 1.0, note=reset_note)
+    s.nmos("MN%s%d" % (tag, k), node, start, "VSS", P[key + "_w"], P[key + "_l"], note=length_note)
+    s.nmos("MC%s%d" % (cap, k), "VSS", node, "VSS", P[key + "_cw"], P[key + "_cl"],
+           note="gate capacitor, tracks the long NMOS")
+    s.inv("%s%d" % (inv, k), node, out, P["trip_n"], P["trip_p"], note="trips near VT, tracks the ramp")
+
+
 s.section("Clock input")
 s.inv("CKN", "CLK", "clock_n", 0.5, 1.1, note="input buffer")
 s.inv("CK", "clock_n", "clock", 0.5, 1.1, note="input buffer")
@@ -66,18 +76,12 @@ for k, ck, other in ((1, "clock", "late2_n"), (2, "clock_n", "late1_n")):
     s.nand2("ST%d" % k, ck, other, "start%d" % k, 0.6, 0.6, note="cross-coupled NAND")
     s.inv("LA%d" % k, "start%d" % k, "launch%d" % k, 0.5, 1.1, note="drives the long gate")
     s.sync()
-    s.pmos("MPRA%d" % k, "ramp%d" % k, "launch%d" % k, "VDDD", 1.0, note="fast reset of the ramp")
-    s.nmos("MNRA%d" % k, "ramp%d" % k, "launch%d" % k, "VSS", P["gap_w"], P["gap_l"],
-           note="L=%gu sets the gap, flat over corners" % P["gap_l"])
-    s.nmos("MCGAP%d" % k, "VSS", "ramp%d" % k, "VSS", P["gap_cw"], P["gap_cl"], note="gate capacitor, tracks the long NMOS")
-    s.inv("EA%d" % k, "ramp%d" % k, "early%d" % k, P["trip_n"], P["trip_p"], note="trips near VT, tracks the ramp")
+    delay(k, "RA", "GAP", "EA", "launch%d" % k, "ramp%d" % k, "early%d" % k, "gap",
+          "fast reset of the ramp", "L=%gu sets the gap, flat over corners" % P["gap_l"])
     s.inv("EN%d" % k, "early%d" % k, "early%d_n" % k, 0.8, 1.8, note="fanout 4")
     s.sync()
-    s.pmos("MPHO%d" % k, "hold%d" % k, "early%d_n" % k, "VDDD", 1.0, note="fast reset of the hold node")
-    s.nmos("MNHO%d" % k, "hold%d" % k, "early%d_n" % k, "VSS", P["lead_w"], P["lead_l"],
-           note="L=%gu sets the lead" % P["lead_l"])
-    s.nmos("MCLEAD%d" % k, "VSS", "hold%d" % k, "VSS", P["lead_cw"], P["lead_cl"], note="gate capacitor, tracks the long NMOS")
-    s.inv("HE%d" % k, "hold%d" % k, "held%d" % k, P["trip_n"], P["trip_p"], note="trips near VT, tracks the ramp")
+    delay(k, "HO", "LEAD", "HE", "early%d_n" % k, "hold%d" % k, "held%d" % k, "lead",
+          "fast reset of the hold node", "L=%gu sets the lead" % P["lead_l"])
     s.nand2("LT%d" % k, "early%d_n" % k, "held%d" % k, "late%d" % k, P["late_n"], P["late_n"], note="late phase, fanout 4")
     s.inv("LN%d" % k, "late%d" % k, "late%d_n" % k, 1.0, 2.2, note="fanout 5")
     s.inv("LX%d" % k, "late%d" % k, "late%d_tap" % k, 1.0, 2.2, note="strobe or DAC load off late%d_n" % k)

@@ -15,7 +15,7 @@ def tg(s, name, a, b, ph, phb, w, l, note=None):
 s = Sch('int1_sc.sch   first integrator capacitors and switches')
 ports = [('in','VINP'),('in','VINN'),('in','VREFP'),('in','VREFN'),('in','VCM'),('in','VCMI'),('in','X2P'),('in','X2N'),
          ('io','SUMP'),('io','SUMN'),('io','OUTP'),('io','OUTN'),
-         ('in','P1'),('in','P1B'),('in','P1E'),('in','P2'),('in','P2B'),('in','P2E'),
+         ('in','P1'),('in','P1B'),('in','P1E'),('in','P1EB'),('in','P2'),('in','P2B'),('in','P2E'),('in','P2EB'),
          ('in','P2Y'),('in','P2YB'),('in','P2N'),('in','P2NB'),('in','P1M'),('in','P1MB'),('in','P2M'),('in','P2MB'),
          ('io','VDDD'),('io','VSS')]
 s.pins(ports)
@@ -29,8 +29,11 @@ for side, other in (('P','N'),('N','P')):
     dac_lo = 'P2N' if side=='P' else 'P2Y'
     s.mos('pmos', 'MRP'+side, bot, dac_hi, 'VREFP', VD, '4u', '0.13u', note='1k at 0.9 V, ss')
     s.mos('nmos', 'MRN'+side, bot, dac_lo, 'VREFN', VS, '4u', '0.13u', note='1k at 0.3 V, ss')
-    s.mos('nmos', 'MTC'+side, top, 'P1E', 'VCMI', VS, '4u', '0.13u', note='top plate at VCMI, opens first')
-    s.mos('nmos', 'MTS'+side, top, 'P2E', 'SUM'+side, VS, '4u', '0.13u', note='800 ohm at 0.3 V, ss')
+    # The top plate jumps with its bottom plate when p2 starts, up to 0.9 V,
+    # where an NMOS alone is cut off at ss and -40 C: the PMOS half carries
+    # the charge there, and the pair conducts alike both ways.
+    tg(s, 'TC'+side, top, 'VCMI', 'P1E', 'P1EB', '4u', '0.13u', note='top plate at VCMI, opens first')
+    tg(s, 'TS'+side, top, 'SUM'+side, 'P2E', 'P2EB', '4u', '0.13u', note='800 ohm at 0.3 V, ss; PMOS above 0.6 V')
     s.par('CW'+bot, bot, VS, '10f', note='wire and MIM bottom plate')
     s.par('CW'+top, top, VS, '5f')
     # resonator units, crossed into the other summing node
@@ -38,11 +41,12 @@ for side, other in (('P','N'),('N','P')):
         rt, rb = 'RT%s%d'%(side,k), 'RB%s%d'%(side,k)
         p1, p1b, p2, p2b = ('P1','P1B','P2','P2B') if k==0 else ('P1M','P1MB','P2M','P2MB')
         p1e, p2e = ('P1E','P2E') if k==0 else ('P1M','P2M')
+        p1eb, p2eb = ('P1EB','P2EB') if k==0 else ('P1MB','P2MB')
         s.cap('CR%s%d'%(side,k), rt, rb, '1.29u', '1.29u', note='Cr unit 2.5 fF, g = 0.0005 each' if k==0 else None)
         tg(s, 'RX%s%d'%(side,k), rb, 'X2'+side, p1, p1b, '1u', '0.3u', note='samples x2' if k==0 else None)
         tg(s, 'RC%s%d'%(side,k), rb, 'VCM', p2, p2b, '1u', '0.3u')
-        s.mos('nmos', 'MRT%s%d'%(side,k), rt, p1e, 'VCMI', VS, '0.5u', '0.13u')
-        s.mos('nmos', 'MRS%s%d'%(side,k), rt, p2e, 'SUM'+other, VS, '0.5u', '0.13u', note='polarity crossed' if k==0 else None)
+        tg(s, 'RT%s%d'%(side,k), rt, 'VCMI', p1e, p1eb, '0.5u', '0.13u')
+        tg(s, 'RS%s%d'%(side,k), rt, 'SUM'+other, p2e, p2eb, '0.5u', '0.13u', note='polarity crossed' if k==0 else None)
         s.par('CW'+rt, rt, VS, '2f'); s.par('CW'+rb, rb, VS, '3f')
 s.write(XSCHEM / 'int1_sc.sch')
 
@@ -50,7 +54,7 @@ s.write(XSCHEM / 'int1_sc.sch')
 s = Sch('int2_sc.sch   second integrator capacitors and switches')
 ports = [('in','X1P'),('in','X1N'),('in','VREFP'),('in','VREFN'),('in','VCM'),('in','VCMI'),
          ('io','SUMP'),('io','SUMN'),('io','OUTP'),('io','OUTN'),
-         ('in','P1'),('in','P1B'),('in','P1E'),('in','P2'),('in','P2B'),('in','P2E'),
+         ('in','P1'),('in','P1B'),('in','P1E'),('in','P1EB'),('in','P2'),('in','P2B'),('in','P2E'),('in','P2EB'),
          ('in','P2Y'),('in','P2YB'),('in','P2N'),('in','P2NB'),('io','VDDD'),('io','VSS')]
 s.pins(ports)
 for side, other in (('P','N'),('N','P')):
@@ -60,15 +64,15 @@ for side, other in (('P','N'),('N','P')):
     s.cap('CI'+side, 'SUM'+side, 'OUT'+side, '18.26u', '18.26u', note='Ci2 0.5 pF')
     tg(s, 'AX'+side, ab, 'X1'+side, 'P1', 'P1B', '4u', '0.3u', note='7k worst, 1.4 ns with Cs2a')
     tg(s, 'AC'+side, ab, 'VCM', 'P2', 'P2B', '4u', '0.3u')
-    s.mos('nmos', 'MAT'+side, at, 'P1E', 'VCMI', VS, '1u', '0.13u')
-    s.mos('nmos', 'MAS'+side, at, 'P2E', 'SUM'+side, VS, '1u', '0.13u')
+    tg(s, 'AT'+side, at, 'VCMI', 'P1E', 'P1EB', '1u', '0.13u', note='top plates switch both ways, as in int1_sc')
+    tg(s, 'AS'+side, at, 'SUM'+side, 'P2E', 'P2EB', '1u', '0.13u')
     tg(s, 'DC'+side, db, 'VCM', 'P1', 'P1B', '2u', '0.3u')
     dac_hi = 'P2YB' if side=='P' else 'P2NB'
     dac_lo = 'P2N' if side=='P' else 'P2Y'
     s.mos('pmos', 'MRP'+side, db, dac_hi, 'VREFP', VD, '2u', '0.13u')
     s.mos('nmos', 'MRN'+side, db, dac_lo, 'VREFN', VS, '2u', '0.13u')
-    s.mos('nmos', 'MDT'+side, dt, 'P1E', 'VCMI', VS, '1u', '0.13u')
-    s.mos('nmos', 'MDS'+side, dt, 'P2E', 'SUM'+side, VS, '1u', '0.13u')
+    tg(s, 'DT'+side, dt, 'VCMI', 'P1E', 'P1EB', '1u', '0.13u')
+    tg(s, 'DS'+side, dt, 'SUM'+side, 'P2E', 'P2EB', '1u', '0.13u')
     for n, c in ((at,'3f'),(ab,'5f'),(dt,'3f'),(db,'5f')):
         s.par('CW'+n, n, VS, c)
 s.write(XSCHEM / 'int2_sc.sch')

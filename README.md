@@ -54,8 +54,8 @@ Every leaf cell is an xschem schematic in xschem/, and the levels above are SPIC
 |---|---|---|
 | ota1 | xschem/ota1.sch | folded cascode, PMOS input pair, boosted NMOS cascodes, switched-capacitor CMFB, MODE legs |
 | ota2 | xschem/ota2.sch | ota1's topology at one third of the current |
-| int1_sc | xschem/int1_sc.sch | Cs 1 pF, Ci 5 pF (five 1 pF units), four 2.5 fF resonator units a side, switches |
-| int2_sc | xschem/int2_sc.sch | Cs2a 0.2 pF, Cs2b 0.08 pF, Ci2 0.5 pF a side, switches |
+| int1_sc | xschem/int1_sc.sch | Cs 1 pF, Ci 5 pF (five 1 pF units), four 2.5 fF resonator units a side, switches (transmission gates, but single DAC devices) |
+| int2_sc | xschem/int2_sc.sch | Cs2a 0.2 pF, Cs2b 0.08 pF, Ci2 0.5 pF a side, switches (as in int1_sc) |
 | comparator | xschem/comparator.sch | StrongARM latch on VDDA, NAND SR latch on VDDD with the RST_N preset |
 | clkgen | xschem/clkgen.sch | non-overlapping phases with early phases, DAC and MODE gating, drivers |
 | bias | xschem/bias.sch | wide-swing cascoded mirror bank from IBIAS, VCMI |
