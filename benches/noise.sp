@@ -3,6 +3,14 @@
 * ------------------------------------------------------------------------------
 .include ../spice/int1.spice
 
+* Resonator units that are off in a phase float, held only by the junction
+* leakage of their transmission gates. At ff and 85 C the operating point of
+* the three frozen circuits together then fails, and every node comes out as
+* NaN; a 100 GOhm shunt on every node gives them a DC level. It is a matrix
+* conductance without noise, 3000 times the impedance of 5 pF at 1 kHz, where
+* the thermal band starts.
+.option rshunt=1e11
+
 * ngspice has no periodic noise analysis, so each phase is frozen with its
 * switches on or off and its output noise integrated from 1 kHz to 10 GHz.
 * p1 leaves the noise sampled across Cs, p2 the noise held on Ci at its end.

@@ -184,6 +184,19 @@ quiet mode at clocks 12 and 13, both about 9 us after the ramp. The slow
 start at ss stays inside the VALID hold-off after reset (3 words, 192 fast
 clocks).
 
+1.14 Operating point of the noise bench at ff
+---------------------------------------------
+
+With transmission gates on the top plates, the noise bench stopped at ff
+and 85 C: its operating point failed with every node at NaN, though each
+of its three frozen circuits converged alone. Resonator units that are off
+in a phase float between the junction leakages of an NMOS and a PMOS. The
+noise deck now puts a 100 GOhm shunt on every node (the other benches keep
+1 TOhm); it is a matrix conductance without noise. The white-noise figures
+moved by at most 0.06 uVrms (19.82 uVrms at ff, `signoff sim` of noise), but
+the in-band flicker record at tt rose from 38 to 45 uVrms, so that record,
+which no row judges, depends on the shunt below 1 kHz.
+
 2 Attempts at missed limits
 ===========================
 
