@@ -154,7 +154,9 @@ ns print step and so a 20 ns maximum step. agree_fast (10 ns) and
 int1_settle (1 ns) never stopped, though agree_quiet (20 ns) did not stop
 either in its six runs over two whole CI runs. Every whole-modulator deck
 now limits the step to 2 ns, and the tolerances, the solver and the 10 ohm
-VCM source are as before. The next whole CI run is the test of this fix.
+VCM source are as before. In the next two whole CI runs all 14
+whole-modulator runs each (agree at three corners in both modes, startup
+at three corners, power, and the four of modulator_tt) ran through.
 
 1.12 Top-plate switches cut off at ss
 -------------------------------------

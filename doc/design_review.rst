@@ -93,7 +93,7 @@ signoff/pending.
        the stretch row is at risk.
      - minor
      - Budget redone with g and a noise factor of 3.
-     - noise bench at every corner: 15.0, 12.2 and 19.3 µVrms at tt, ss and
+     - noise bench at every corner: 15.1, 12.2 and 19.8 µVrms at tt, ss and
        ff against 20 (whole CI run). The SNDR rows wait for sndr_model.
    * - R8
      - Folded-cascode noise factor above 2 when the fast mode only multiplies
@@ -107,10 +107,8 @@ signoff/pending.
        leaves 14 mV after 16 clocks.
      - minor
      - Switched CMFB capacitor equal to the fixed one in both OTAs.
-     - startup row at every corner: 5 clocks at tt and 7 at ff in the whole
-       CI run, 7 at ss in a ``signoff sim`` run. The whole run at ss stopped
-       on a time step too small. With the reference decoupling it gave 5
-       clocks at ss (``signoff sim`` of startup).
+     - startup row at every corner: 5 clocks at tt and ss and 7 at ff
+       against 16 (whole CI run).
    * - S1
      - Quiet mode, input at or above +0.6 V: BIT stays 1 and DATA wraps to
        0x8000 with VALID asserted, while the planned bench inputs never give
@@ -132,8 +130,8 @@ signoff/pending.
        two phases and divides by OSR. Flicker is taken apart over 10 Hz to
        5 kHz for the model.
      - tests/test_noise.py checks that two 1 pF capacitors sampled in both
-       phases give 4kT/(Cs OSR). The bench gives 19.3 µVrms at worst (ff),
-       of which 7.5 µVrms at tt is the sampling phase.
+       phases give 4kT/(Cs OSR). The bench gives 19.8 µVrms at worst (ff),
+       and 7.5 µVrms of the 15.1 at tt comes from the sampling phase (whole CI run).
    * - S3
      - In p1 Cs is cut off from the summing node, so the loop gain crosses
        over about 1.9 times higher and an OTA with 60 degrees in p2 may have

@@ -81,35 +81,38 @@ The ideal loop gives 87.7 to 88.8 dB SQNR in the quiet mode and 73.4 to 73.8 dB 
 
 ## 5 Results
 
-The figures below come from one whole run of .ci/run on a clean clone with an empty HOME, before the last fixes listed after the tables. Every figure is from the schematic, as no block is drawn yet, and each is the worst of tt, ss and ff unless a corner is named. That run ended SIGNOFF FAIL, for the reasons given after the tables.
+The figures below come from one whole run of .ci/run on a clean clone with an empty HOME (`signoff run`, 47 minutes of wall time), which ended SIGNOFF OPEN: every row that failed is listed in signoff/pending. Every figure is from the schematic, as no block is drawn yet, and each is the worst of tt, ss and ff unless a corner is named.
 
 The block rows are given in the following table.
 
 | Row | Bench figure | Limit | Worst | Where |
 |---|---|---|---|---|
-| noise_quiet | noise.vin_quiet_uvrms (.noise estimate) | at most 20 µVrms | 19.31 | ff (15.04 tt, 12.21 ss) |
+| noise_quiet | noise.vin_quiet_uvrms (.noise estimate) | at most 20 µVrms | 19.82 | ff (15.10 tt, 12.24 ss) |
 | ota_gain_fast / quiet | ota1_gain | at least 55 dB | 67.5 / 71.0 | ss |
 | ota_pm_fast / quiet (p2) | ota1_loop | at least 60 deg | 84.6 / 82.8 | ff |
 | ota_pm_fast_p1 / quiet_p1 | ota1_loop (project rows) | at least 60 deg | 68.0 / 70.9 | ss |
 | ota2_pm_fast / quiet (p2) | ota2_loop | at least 60 deg | 86.8 / 78.5 | ff |
 | ota2_pm_fast_p1 / quiet_p1 | ota2_loop (project rows) | at least 60 deg | 78.3 / 73.5 | ss |
 | cm_pm_ota1 / ota2 | ota1_loop, ota2_loop | at least 45 deg | 77.2 / 70.0 | tt |
-| settle_fast / quiet | int1_settle | at most 80 / 320 ns | 58.5 / 93.8 at ff | ss not measured |
+| settle_fast | int1_settle | at most 80 ns | 58.2 | ff (53.7 tt, 48.2 ss) |
+| settle_quiet | int1_settle | at most 320 ns | 115.5 | ss (88.6 tt, 94.2 ff) |
 | comparator_delay | comparator_decide (project row) | at most 5 ns | 1.40 | ss |
+| clock_gap / clock_gap_max | clkgen_phases (project rows) | 1 to 3 ns | 1.64 / 2.21 | ff / ss |
+| clock_lead / clock_lead_max | clkgen_phases (project rows) | 0.5 to 1 ns | 0.64 / 0.85 | ff / ss |
 | power_fast / quiet | power | at most 0.6 / 0.2 mW | 0.433 / 0.140 | tt |
 
-The whole-circuit rows are given in the following table.
+The whole-circuit rows are given in the following table. Every run gave 193 valid decisions.
 
 | Row | Bench figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| modulator_fast | agree_fast.error_pct at +50% | at most 2% FS | 0.043 | 0.058 | 0.043 |
-| modulator_quiet | agree_quiet.error_pct at +50% | at most 2% FS | 0.0057 | 0.0095 | 0.0032 |
-| startup | startup.clocks | at most 16 | 5 | not measured | 7 |
-| modulator_tt | modulator_tt.error_pct at 0 and -50% | at most 2% FS | not measured | | |
+| modulator_fast | agree_fast.error_pct at +50% | at most 2% FS | 0.039 | 0.020 | 0.050 |
+| modulator_quiet | agree_quiet.error_pct at +50% | at most 2% FS | 0.0013 | 0.012 | 0.013 |
+| startup | startup.clocks | at most 16 | 5 | 5 | 7 |
+| modulator_tt | modulator_tt.error_pct at 0 and -50%, both modes | at most 2% FS | 0.052 | | |
 
-modulator_tt was met earlier at tt with 0.049% FS (`signoff sim` of modulator_tt, schematic, all 193 decisions valid in each of the four runs), before the OTAs were resized for noise. In the whole run, its fast run at -50% and the startup run at ss stopped with a time step too small at the common-mode reference, int1_settle at ss found no entry into the band for its fast step, and the clock-generator rows were refused because their deck has no analog supply. The references now carry 100 pF of decoupling as a reference buffer would, the clock rows name VDDD as their only supply, and a fast step that never enters the band counts as settling through the whole of p2. These fixes were not followed by another whole run. With the decoupling, the fast run of modulator_tt at -50% that had stopped ran through and gave 0.051% FS at tt (the same deck and netlist run alone in ngspice, schematic). startup at ss ran through too, with 5 clocks (`signoff sim` of startup, schematic). The clock generator gave gaps of 1.64 to 2.21 ns and early leads of 0.64 to 0.85 ns over tt, ss and ff, at both clock rates (`signoff sim` of clkgen_phases, schematic).
+int1_settle judges the fast mode at clocks 44 and 45, about 9 µs after the supply ramp. At ss and -40 C, VCMI and the summing nodes of int1 take about 8 µs to reach their operating point after power-up. Earlier, at clock 12, the same circuit took 89 ns (design notes, section 1.13). That start-up time lies inside the VALID hold-off after reset (3 words, 192 fast clocks).
 
-At tt the noise bench puts 7.5 µVrms in the sampling phase and the rest in the integrating phase, where the input pair, the folding sinks and the PMOS sources give 35, 17 and 18% of the white noise. The plan expected about 14 µVrms, and the bench gives 15.0 because the OTA's noise factor is nearer 4 than 3 with the boosters. The in-band flicker is 37 µVrms against 5 in the plan, which signoff/pending lists. mode_switch, which has no row, gives 1.4 and 1.2 µs for the output common modes of int1 and int2 to settle within 2 mV after a change from quiet to fast at tt, and 15.8 µs for the bias lines.
+At tt the noise bench puts 7.5 µVrms in the sampling phase and the rest in the integrating phase. There the input pair, the folding sinks and the PMOS sources give 35, 17 and 18% of the white noise. The plan expected about 14 µVrms. The bench gives 15.1, because the OTA's noise factor is nearer 4 than 3 with the boosters. The in-band flicker is 45 µVrms at tt against 5 in the plan, and signoff/pending lists it. That record depends on the node shunt of the noise deck below 1 kHz (38 µVrms with 1 TOhm, design notes, section 1.14). mode_switch has no row. At tt it gives 1.4 and 1.2 µs for the output common modes of int1 and int2 to settle within 2 mV after a change from quiet to fast, and 15.8 µs for the bias lines (`signoff sim` of mode_switch, schematic).
 
 ## 6 Running
 
@@ -122,7 +125,7 @@ The main job and the tests are run as follows.
 
 .ci/run installs the packages, builds the netlists and the model, runs `make test` and then `signoff run signoff/modulator.toml`, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`, and `make modulator CORNER=ss MODE=fast` prints the DC level of the whole modulator at +50% input.
 
-One whole run took 41 minutes of wall time and 249 CPU-minutes on 8 cores. The CPU time of each bench for one corner was measured in `signoff sim` runs on the same machine with other runs going, and is given in the following table.
+One whole run took 47 minutes of wall time on 8 cores. The CPU time of each bench for one corner was measured in `signoff sim` runs on the same machine with other runs going, and is given in the following table. The whole-modulator benches were measured before their time step was limited to 2 ns, except modulator_tt, which was measured after.
 
 | Bench | Corners | CPU time each |
 |---|---|---|
@@ -132,7 +135,7 @@ One whole run took 41 minutes of wall time and 249 CPU-minutes on 8 cores. The C
 | power | 1 | 17 min |
 | agree_fast | 3 | 10 to 17 min |
 | agree_quiet, startup | 3 | 15 min |
-| modulator_tt | 1 | 72 min on four cores, 19 min of wall time |
+| modulator_tt | 1 | 19 min (fast) and 22 min (quiet) for each of its four runs, side by side |
 
 ## 7 Open items
 
