@@ -194,10 +194,12 @@ and 85 C: its operating point failed with every node at NaN, though each
 of its three frozen circuits converged alone. Resonator units that are off
 in a phase float between the junction leakages of an NMOS and a PMOS. The
 noise deck now puts a 100 GOhm shunt on every node (the other benches keep
-1 TOhm); it is a matrix conductance without noise. The white-noise figures
-moved by at most 0.06 uVrms (19.82 uVrms at ff, `signoff sim` of noise), but
-the in-band flicker record at tt rose from 38 to 45 uVrms, so that record,
-which no row judges, depends on the shunt below 1 kHz.
+1 TOhm); it is a matrix conductance without noise. At tt the white noise
+is 15.10 uVrms with either shunt. At ff, where 1 TOhm gives no operating
+point, 10 GOhm and 100 GOhm gave 19.88 and 19.82 uVrms (`signoff sim` of
+noise, schematic). The in-band flicker record at tt rose from 38 to 45
+uVrms, so that record, which no row judges, depends on the shunt below
+1 kHz.
 
 2 Attempts at missed limits
 ===========================

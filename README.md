@@ -110,7 +110,7 @@ The whole-circuit rows are given in the following table. Every run gave 193 vali
 | startup | startup.clocks | at most 16 | 5 | 5 | 7 |
 | modulator_tt | modulator_tt.error_pct at 0 and -50%, both modes | at most 2% FS | 0.052 | | |
 
-int1_settle judges the fast mode at clocks 44 and 45, about 9 µs after the supply ramp. At ss and -40 C, VCMI and the summing nodes of int1 take about 8 µs to reach their operating point after power-up. Earlier, at clock 12, the same circuit took 89 ns (design notes, section 1.13). That start-up time lies inside the VALID hold-off after reset (3 words, 192 fast clocks).
+int1_settle judges the fast mode at clocks 44 and 45, about 9 µs after the supply ramp. At ss and -40 C, VCMI and the summing nodes of int1 take about 8 µs to reach their operating point after power-up (the int1_settle deck at ss run alone in ngspice to 10 µs and read clock by clock, schematic). Judged earlier at clock 12, the same circuit took 89 ns (`signoff sim` of int1_settle at ss, schematic; design notes, section 1.13). That start-up time lies inside the VALID hold-off after reset (3 words, 192 fast clocks).
 
 At tt the noise bench puts 7.5 µVrms in the sampling phase and the rest in the integrating phase. There the input pair, the folding sinks and the PMOS sources give 35, 17 and 18% of the white noise. The plan expected about 14 µVrms. The bench gives 15.1, because the OTA's noise factor is nearer 4 than 3 with the boosters. The in-band flicker is 45 µVrms at tt against 5 in the plan, and signoff/pending lists it. That record depends on the node shunt of the noise deck below 1 kHz (38 µVrms with 1 TOhm, design notes, section 1.14). mode_switch has no row. At tt it gives 1.4 and 1.2 µs for the output common modes of int1 and int2 to settle within 2 mV after a change from quiet to fast, and 15.8 µs for the bias lines (`signoff sim` of mode_switch, schematic).
 
