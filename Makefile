@@ -8,7 +8,13 @@ CONFIG := signoff/modulator.toml
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics modulator test signoff clean
+# The measurements and tests run in a venv of the project's own, so that a
+# fresh clone needs nothing but make and a Python 3 with its venv module.
+PYTHON_BASE := $(firstword $(wildcard /usr/bin/python3) python3)
+VENV        := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlist schematics venv modulator test signoff clean
 
 include model/model.mk
 
@@ -26,6 +32,17 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 
 netlist: $(NETLISTS)
 
+# ==============================================================================
+# Python environment
+# ==============================================================================
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q numpy pytest
+	touch $@
+
 # The schematics are written by their drafting scripts, which hold the sizes.
 schematics:
 	for script in clkgen comparator integrators ota_bias; do python3 scripts/schematics/$$script.py || exit 1; done
@@ -35,18 +52,19 @@ schematics:
 # ==============================================================================
 
 # The agree benches run the whole modulator at +50% input and print its level.
-modulator: netlist
+modulator: netlist venv
 	signoff sim $(CONFIG) agree_$(MODE) --corner $(CORNER) --out build/signoff/make_modulator
 
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
-test: netlist
-	python3 -m pytest -q tests
+test: netlist model venv
+	python -m pytest -q tests
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist model venv
+	signoff run $(CONFIG) -j $(shell nproc)
 
 clean:
 	rm -rf build
+include layout/core.mk

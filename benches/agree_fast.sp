@@ -4,9 +4,9 @@
 .include rig.spice
 
 .param fclk=5.12e6
-xrig clk bit vdda rig fast=1 fclk={fclk} vin=0.3 nclk=193
+xrig clk bit vdda rig fast=1 fclk={fclk} vin=0.3
 
-.tran 10n 38.9u 0 2n uic
+.tran 10n 40.4u 0 2n uic
 .save v(clk) v(bit)
 
 .control

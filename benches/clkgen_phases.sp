@@ -18,8 +18,12 @@ Rmode  mode_src mode  1k
 Vy     y_src    0  pulse(0 {vddd} 10n 150p 150p {tclk-150p} {2*tclk})
 Ry     y_src    y     1k
 
-Xdut clk mode y p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb
-+    p1m p1mb p2m p2mb strobe modeb vddd 0 clkgen
+* reset held for the first two clocks, so that the chopper starts known
+Vrst   rst_src  0  pwl(0 0 {1.6*tclk} 0 {1.6*tclk+200p} {vddd})
+Rrst   rst_src  rstn  1k
+
+Xdut clk mode y rstn p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb
++    p1m p1mb p2m p2mb strobe modeb ch chb rst rstb arm vddd 0 clkgen
 
 * ==============================================================================
 * Loads
@@ -49,19 +53,26 @@ XCp2mb  p2mb  0  cap_cmim w=3.65u  l=3.65u  m=1
 XCstb   strobe 0 cap_cmim w=4.47u  l=4.47u  m=1
 XCmodeb modeb 0  cap_cmim w=5.77u  l=5.77u  m=1
 
+* chopper gates of the first integrator 0.55 pF, reset switches 30 fF
+XCch    ch    0  cap_cmim w=19.1u  l=19.1u  m=1
+XCchb   chb   0  cap_cmim w=19.1u  l=19.1u  m=1
+XCrst   rst   0  cap_cmim w=4.47u  l=4.47u  m=1
+XCrstb  rstb  0  cap_cmim w=4.47u  l=4.47u  m=1
+
 * ==============================================================================
 * Measurements
 * ==============================================================================
 
 .control
 save v(vddd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb)
-+ v(p2y) v(p2yb) v(p2n) v(p2nb) v(p1m) v(p2m) v(strobe) i(vdd)
++ v(p2y) v(p2yb) v(p2n) v(p2nb) v(p1m) v(p2m) v(strobe) v(ch) v(chb) v(rst) i(vdd)
 
 set gaps = ( )
 set leads = ( )
 set lags = ( )
 set dacgaps = ( )
 set edges = ( )
+set chops = ( )
 set failed = 0
 
 * fast and quiet clocks
@@ -71,7 +82,7 @@ foreach period 195.3125e-9 781.25e-9
   let period = $period
   let stop = 7 * period
   set stop = "$&stop"
-  tran 10p $stop 0 50p uic
+  tran 10p $stop 0 500p uic
 
   let half = v(vddd)[0] / 2
   let low = v(vddd)[0] * 0.1
@@ -103,6 +114,18 @@ foreach period 195.3125e-9 781.25e-9
     let gap_a = (p2rise - p1fall) * 1e9
     let gap_b = (p1rise - p2fall) * 1e9
     set gaps = ( $gaps "$&gap_a" "$&gap_b" )
+
+    * both chopper phases turn over once p2 has fallen, every clock
+    set mark = "$&p2rise"
+    foreach node ch chb
+      let turn = -1
+      meas tran turn when v($node)=$half cross=1 td=$mark
+      if turn < 0 | turn > p1rise + period / 4
+        set failed = 1
+      end
+      let chop_lag = (turn - p2fall) * 1e9
+      set chops = ( $chops "$&chop_lag" )
+    end
 
     * early phases fall first and rise no later
     let e1fall = -1
@@ -160,7 +183,7 @@ foreach period 195.3125e-9 781.25e-9
   * 10 to 90 % edges at the loads
   let from = 4 * period
   set from = "$&from"
-  foreach node p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb p1m p2m strobe
+  foreach node p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb p1m p2m strobe ch chb
     let edge_r = -1
     let edge_f = -1
     meas tran edge_r trig v($node) val=$low rise=1 td=$from targ v($node) val=$high rise=1 td=$from
@@ -203,6 +226,7 @@ compose lead_list values $leads
 compose lag_list values $lags
 compose dacgap_list values $dacgaps
 compose edge_list values $edges
+compose chop_list values $chops
 let gap_min = vecmin(gap_list)
 let gap_max = vecmax(gap_list)
 let lead_min = vecmin(lead_list)
@@ -210,6 +234,8 @@ let lead_max = vecmax(lead_list)
 let lag_min = vecmin(lag_list)
 let dacgap_min = vecmin(dacgap_list)
 let edge_max = vecmax(edge_list)
+let chop_min = vecmin(chop_list)
+let chop_max = vecmax(chop_list)
 
 * A measure that did not run leaves the row figures out, so the rows fail.
 if $failed = 0
@@ -217,6 +243,8 @@ if $failed = 0
   echo "gap_max_ns = $&gap_max"
   echo "lead_min_ns = $&lead_min"
   echo "lead_max_ns = $&lead_max"
+  echo "chop_lag_min_ns = $&chop_min"
+  echo "chop_lag_max_ns = $&chop_max"
 end
 echo "early_rise_lag_min_ns = $&lag_min"
 echo "dac_gap_min_ns = $&dacgap_min"

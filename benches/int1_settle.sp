@@ -6,55 +6,56 @@
 .include refs.spice
 
 * The loop is opened at the comparator: y comes from the bench, so that each
-* p2 integrates exactly one full-scale step. Clock 1 moves x1 to -0.12 V, then
-* +0.6 V with y = -1 and -0.6 V with y = +1 alternate, and x1 steps by 0.24 V.
-* As in the rig, the run starts from 0 V and the supplies ramp in 1 us.
-.subckt steprig X1P X1N P2 params: fast=0 fclk=1.28e6 tramp=1u
-.param per={1/fclk}
+* p2 integrates exactly one full-scale step. The supplies ramp from 0 V in
+* 1 us, the clock starts, and RST_N is held low for nrst clocks as in the rig.
+* The first clock after the release moves x1 to -0.12 V, then +0.6 V with
+* y = -1 and -0.6 V with y = +1 alternate, and x1 steps by 0.24 V. The fast
+* clock stops after nclk clocks, so that the rest of the run costs little.
+.subckt steprig X1P X1N P2 params: fast=0 fclk=1.28e6 tramp=1u nrst=8 nclk=16
+.param per={1/fclk} t0={tramp+nrst*per}
 xref  vdda vddd vcm vrefp vrefn ibias refs tramp={tramp}
-vinp  inp0  0     pwl(0 0 {tramp} {vdd/2} {tramp+1.25*per-1n} {vdd/2} {tramp+1.25*per} {vdd/2+0.3}
-+                     {tramp+2.25*per-1n} {vdd/2+0.3} {tramp+2.25*per} {vdd/2-0.3}
-+                     {tramp+3.25*per-1n} {vdd/2-0.3} {tramp+3.25*per} {vdd/2+0.3}) r={tramp+1.25*per}
+vinp  inp0  0     pwl(0 0 {tramp} {vdd/2} {t0+1.25*per-1n} {vdd/2} {t0+1.25*per} {vdd/2+0.3}
++                     {t0+2.25*per-1n} {vdd/2+0.3} {t0+2.25*per} {vdd/2-0.3}
++                     {t0+3.25*per-1n} {vdd/2-0.3} {t0+3.25*per} {vdd/2+0.3}) r={t0+1.25*per}
 rinp  inp0  vinp  100
-vinn  inn0  0     pwl(0 0 {tramp} {vdd/2} {tramp+1.25*per-1n} {vdd/2} {tramp+1.25*per} {vdd/2-0.3}
-+                     {tramp+2.25*per-1n} {vdd/2-0.3} {tramp+2.25*per} {vdd/2+0.3}
-+                     {tramp+3.25*per-1n} {vdd/2+0.3} {tramp+3.25*per} {vdd/2-0.3}) r={tramp+1.25*per}
+vinn  inn0  0     pwl(0 0 {tramp} {vdd/2} {t0+1.25*per-1n} {vdd/2} {t0+1.25*per} {vdd/2-0.3}
++                     {t0+2.25*per-1n} {vdd/2-0.3} {t0+2.25*per} {vdd/2+0.3}
++                     {t0+3.25*per-1n} {vdd/2+0.3} {t0+3.25*per} {vdd/2-0.3}) r={t0+1.25*per}
 rinn  inn0  vinn  100
-vy    y0    0     pwl(0 0 {tramp} {vddd} {tramp+1.5*per+5n} {vddd} {tramp+1.5*per+5.2n} 0
-+                     {tramp+2.5*per+5n} 0 {tramp+2.5*per+5.2n} {vddd}
-+                     {tramp+3.5*per+5n} {vddd} {tramp+3.5*per+5.2n} 0) r={tramp+1.5*per+5.2n}
+vy    y0    0     pwl(0 0 {tramp} {vddd} {t0+1.5*per+5n} {vddd} {t0+1.5*per+5.2n} 0
++                     {t0+2.5*per+5n} 0 {t0+2.5*per+5.2n} {vddd}
++                     {t0+3.5*per+5n} {vddd} {t0+3.5*per+5.2n} 0) r={t0+1.5*per+5.2n}
 ry    y0    y     1k
-vclk  clk0  0     pulse(0 {vddd} {tramp+0.5*per} 150p 150p {0.5*per-150p} {per})
+vclk  clk0  0     pulse(0 {vddd} {tramp+0.5*per} 150p 150p {0.5*per-150p} {per} {nclk})
 rclk  clk0  clk   50
 vmode mode0 0     pwl(0 0 {tramp} {fast*vddd})
 rmode mode0 mode  1k
-vrst  rstn  0     pwl(0 0 {tramp} {vddd})
+vrst  rst0  0     pwl(0 0 {t0+0.25*per} 0 {t0+0.25*per+200p} {vddd})
+rrst  rst0  rstn  1k
 
-xclk  clk mode y P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
-+     P1M P1MB P2M P2MB STROBE MODEB vddd 0 clkgen
+xclk  clk mode y rstn P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
++     P1M P1MB P2M P2MB STROBE MODEB CH CHB RST RSTB ARM vddd 0 clkgen
 xbias ibias mode MODEB VBP VBPC VBNC VBN VCMI vdda 0 bias
 xint1 vinp vinn vrefp vrefn vcm VCMI X2P X2N X1P X1N
-+     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB RST RSTB
 +     VBP VBPC VBNC VBN mode MODEB vdda vddd 0 int1
 xint2 X1P X1N vrefp vrefn vcm VCMI X2P X2N
-+     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB RST RSTB
 +     VBP VBPC VBNC VBN mode MODEB vdda vddd 0 int2
-xcmp  X2P X2N STROBE rstn bit bitb vdda vddd 0 comparator
+xcmp  X2P X2N STROBE ARM bit bitb vdda vddd 0 comparator
 .ends steprig
 
 xf x1pf x1nf p2f steprig fast=1 fclk=5.12e6
-xq x1pq x1nq p2q steprig fast=0 fclk=1.28e6
+xq x1pq x1nq p2q steprig fast=0 fclk=1.28e6 nclk=16
 
-.tran 1n 12u uic
+.tran 1n 11.7u uic
 .save v(x1pf) v(x1nf) v(p2f) v(x1pq) v(x1nq) v(p2q)
 
 * Settling runs from the rising edge of p2 to the last entry into a band of
 * 0.1% of the 0.24 V step about the value at the end of p2, on an up step
-* and the down step after it. Both are taken about 9 us after the ramp, once
-* VCMI and the summing nodes have reached their operating point: at ss and
-* -40 C that takes some 40 fast clocks, so the fast mode is judged at clocks
-* 44 and 45 and the quiet mode at clocks 12 and 13. A step that never enters
-* the band counts as settling through the whole of p2.
+* and the down step after it, clocks 12 and 13 in both modes, the fourth and
+* fifth after the release. A step that never enters the band counts as
+* settling through the whole of p2.
 .control
 run
 let band = 0.24m
@@ -63,7 +64,7 @@ let band = 0.24m
 let x1 = v(x1pf) - v(x1nf)
 let per = 1/5.12e6
 let worst = 0
-foreach clock 44 45
+foreach clock 12 13
   let tlo = 1u + ($clock - 0.1)*per
   let thi = 1u + ($clock + 0.5)*per - 1n
   meas tran t0 when v(p2f)=0.6 rise=1 from=$&tlo

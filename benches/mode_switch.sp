@@ -4,7 +4,7 @@
 .include ../spice/modulator.spice
 .include refs.spice
 
-.param fq=1.28e6 ff=5.12e6 tramp=1u tsw={tramp+0.5/fq+24/fq}
+.param fq=1.28e6 ff=5.12e6 tramp=1u nrst=8 tsw={tramp+0.5/fq+12/fq}
 
 * supplies ramp from 0 V as in the rig
 xref  vdda vddd vcm vrefp vrefn ibias refs tramp={tramp}
@@ -13,58 +13,81 @@ rinp  inp0  vinp  100
 vinn  inn0  0     pwl(0 0 {tramp} {vdd/2})
 rinn  inn0  vinn  100
 
-* 24 quiet clocks, then the fast clock and MODE together
-vclkq clkq  0     pulse(0 {vddd} {tramp+0.5/fq} 150p 150p {0.5/fq-150p} {1/fq} 24)
-vclkf clk0  clkq  pulse(0 {vddd} {tsw+0.5/ff} 150p 150p {0.5/ff-150p} {1/ff} 81)
+* 12 quiet clocks, the first nrst in reset, then the fast clock and MODE together
+vclkq clkq  0     pulse(0 {vddd} {tramp+0.5/fq} 150p 150p {0.5/fq-150p} {1/fq} 12)
+vclkf clk0  clkq  pulse(0 {vddd} {tsw+0.5/ff} 150p 150p {0.5/ff-150p} {1/ff} 62)
 rclk  clk0  clk   50
 vmode mode0 0     pwl(0 0 {tsw} 0 {tsw+200p} {vddd})
 rmode mode0 mode  1k
-vrst  rst0  0     pwl(0 0 {tramp+0.25/fq} 0 {tramp+0.25/fq+200p} {vddd})
+vrst  rst0  0     pwl(0 0 {tramp+(nrst+0.25)/fq} 0 {tramp+(nrst+0.25)/fq+200p} {vddd})
 rrst  rst0  rstn  1k
 xdut  vinp vinn vrefp vrefn vcm ibias clk mode rstn bit vdda vddd 0 modulator
 
-.tran 10n 36u 0 2n uic
-.save v(clk) v(vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vcmi) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+* A bias bank held in the fast mode from the start gives the settled value
+* of each static bias line.
+ibref vdda  ibref pwl(0 0 {tramp} 5u)
+vhi   hi    0     {vddd}
+xbref ibref hi 0 rbp rbpc rbnc rbn rcmi vdda 0 bias
 
-* A node has settled once it stays within 2 mV of its value over the last
-* microsecond; integrator outputs are sampled at the end of each p2.
+.tran 10n 23.2u 0 2n uic
+.save v(clk) v(vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vcmi)
++ v(rbn) v(rbp) v(rbpc) v(rbnc) v(rcmi)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+
+* Every line is sampled at the end of p1 of each fast clock. The static bias
+* lines are judged against the fast-mode bank; VCMI and both output common
+* modes, which the clocked loads move, against their mean over the last two
+* microseconds, and they fail if that mean still moves by more than 0.5 mV
+* from the microsecond before. A line still more than 2 mV off at the last
+* clock reads as the whole window.
 .control
 run
-let tsw = 1u + 0.5/1.28e6 + 24/1.28e6
-let worst = 0
-foreach node xdut.vbn xdut.vbp xdut.vcmi
-  meas tran final avg v($node) from=35u to=36u
-  let err = abs(v($node) - final)
-  let tlast = tsw
-  meas tran tlast when err=2m cross=last from=$&tsw to=36u
-  if tlast - tsw > worst
-    let worst = tlast - tsw
-  end
-end
-let bias_settle_us = worst*1e6
-
+let tsw = 1u + 0.5/1.28e6 + 12/1.28e6
 let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
-let last1 = 0
-let last2 = 0
-let ts = tsw + 80/5.12e6 - 2n
-meas tran end1 find cm1 at=$&ts
-meas tran end2 find cm2 at=$&ts
-let k = 1
-while k <= 80
-  let ts = tsw + k/5.12e6 - 2n
-  meas tran c1 find cm1 at=$&ts
-  meas tran c2 find cm2 at=$&ts
-  if abs(c1 - end1) > 2m
-    let last1 = ts - tsw
+let e_vbn = v(xdut.vbn) - v(rbn)
+let e_vbp = v(xdut.vbp) - v(rbp)
+let e_vbpc = v(xdut.vbpc) - v(rbpc)
+let e_vbnc = v(xdut.vbnc) - v(rbnc)
+let tend = tsw + 61/5.12e6 - 2n
+let tmid = tend - 1u
+let tbeg = tend - 2u
+meas tran late_vcmi avg v(xdut.vcmi) from=$&tmid to=$&tend
+meas tran early_vcmi avg v(xdut.vcmi) from=$&tbeg to=$&tmid
+meas tran late_cm1 avg cm1 from=$&tmid to=$&tend
+meas tran early_cm1 avg cm1 from=$&tbeg to=$&tmid
+meas tran late_cm2 avg cm2 from=$&tmid to=$&tend
+meas tran early_cm2 avg cm2 from=$&tbeg to=$&tmid
+meas tran ref_vcmi avg v(xdut.vcmi) from=$&tbeg to=$&tend
+meas tran ref_cm1 avg cm1 from=$&tbeg to=$&tend
+meas tran ref_cm2 avg cm2 from=$&tbeg to=$&tend
+let e_vcmi = v(xdut.vcmi) - ref_vcmi
+let e_cm1 = cm1 - ref_cm1
+let e_cm2 = cm2 - ref_cm2
+let drift = max(abs(late_vcmi - early_vcmi), max(abs(late_cm1 - early_cm1), abs(late_cm2 - early_cm2)))
+
+let worst = 0
+foreach line e_vbn e_vbp e_vbpc e_vbnc e_vcmi e_cm1 e_cm2
+  let last = 0
+  let k = 1
+  while k <= 61
+    let ts = tsw + k/5.12e6 - 2n
+    meas tran err find $line at=$&ts
+    if abs(err) > 2m
+      let last = ts - tsw
+    end
+    let k = k + 1
   end
-  if abs(c2 - end2) > 2m
-    let last2 = ts - tsw
+  if last > worst
+    let worst = last
   end
-  let k = k + 1
+  let settle_$line = last*1e6
 end
-let cm1_settle_us = last1*1e6
-let cm2_settle_us = last2*1e6
-print bias_settle_us cm1_settle_us cm2_settle_us
+let settle_us = worst*1e6
+if drift > 0.5m
+  let settle_us = (tend - tsw)*1e6
+end
+let drift_mv = drift*1e3
+print settle_us drift_mv settle_e_vbn settle_e_vbp settle_e_vbpc settle_e_vbnc settle_e_vcmi settle_e_cm1 settle_e_cm2
 .endc
 .end

@@ -6,6 +6,25 @@
 * First integrator around the OTA
 * ==============================================================================
 
+* The choppers of int1_sc with their sizes, held straight: each path passes
+* one switch that is on, and sees the switch of the crossed path, off.
+.subckt chopper ap an yp yn on off vddd vss
+xsp   ap  on  yp  vss  sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xsn   an  on  yn  vss  sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xxp   ap  off yn  vss  sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xxn   an  off yp  vss  sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+.ends chopper
+.subckt outchopper ap an yp yn on off vddd vss
+xspn  ap  on  yp  vss  sg13_lv_nmos w=48u l=0.3u ng=8 m=1
+xspp  ap  off yp  vddd sg13_lv_pmos w=48u l=0.3u ng=8 m=1
+xsnn  an  on  yn  vss  sg13_lv_nmos w=48u l=0.3u ng=8 m=1
+xsnp  an  off yn  vddd sg13_lv_pmos w=48u l=0.3u ng=8 m=1
+xxpn  ap  off yn  vss  sg13_lv_nmos w=48u l=0.3u ng=8 m=1
+xxpp  ap  on  yn  vddd sg13_lv_pmos w=48u l=0.3u ng=8 m=1
+xxnn  an  off yp  vss  sg13_lv_nmos w=48u l=0.3u ng=8 m=1
+xxnp  an  on  yp  vddd sg13_lv_pmos w=48u l=0.3u ng=8 m=1
+.ends outchopper
+
 * Each copy has its own bias bank so that common-mode injection in one copy
 * cannot reach another through the shared bias lines.
 .subckt integrator mode modeb p1 p1b p2 p2b vdda vddd vss
@@ -18,11 +37,15 @@ rrp   rp0   vrefp 10
 vrn   rn0   vss   {vdd/2-0.3}
 rrn   rn0   vrefn 10
 xbias ibias mode modeb vbp vbpc vbnc vbn vcmi vdda vss bias
-xota  inp inn outp outn vcm vbp vbpc vbnc vbn mode modeb p1 p1b p2 p2b vdda vss ota1
+xota  inp inn aoutp aoutn vcm vbp vbpc vbnc vbn mode modeb p1 p1b p2 p2b vdda vss ota1
+xchi  sump sumn cinp cinn chon choff vddd vss chopper
+xcho  aoutp aoutn outp outn chon choff vddd vss outchopper
+vchon chon  vss   {vddd}
+vchof choff vss   0
 
-* Break at the OTA inputs
-vtp   inp   sump  dc 0 ac {vinj}
-vtn   inn   sumn  dc 0 ac {vinj} 180
+* Break at the OTA inputs, behind the input chopper
+vtp   inp   cinp  dc 0 ac {vinj}
+vtn   inn   cinn  dc 0 ac {vinj} 180
 itp   vss   inp   dc 0 ac {iinj}
 itn   vss   inn   dc 0 ac {iinj} 180
 
@@ -110,7 +133,7 @@ foreach c $copies
   end
 end
 foreach c $copies
-  save x{$c}.sump x{$c}.sumn x{$c}.inp x{$c}.inn x{$c}.outp x{$c}.outn x{$c}.xota.ctrl
+  save x{$c}.sump x{$c}.sumn x{$c}.cinp x{$c}.cinn x{$c}.inp x{$c}.inn x{$c}.outp x{$c}.outn x{$c}.xota.ctrl
   save i(v.x{$c}.vtp) i(v.x{$c}.vtn)
 end
 
@@ -128,7 +151,7 @@ ac dec 20 100 10g
 * the plateau below the dominant pole, because junction leakage at 85 C rolls
 * the loop off below about 1 kHz.
 foreach c $copies
-  let tv = -({$voltage}.v(x{$c}.sump) - {$voltage}.v(x{$c}.sumn)) / ({$voltage}.v(x{$c}.inp) - {$voltage}.v(x{$c}.inn))
+  let tv = -({$voltage}.v(x{$c}.cinp) - {$voltage}.v(x{$c}.cinn)) / ({$voltage}.v(x{$c}.inp) - {$voltage}.v(x{$c}.inn))
   let id = i(v.x{$c}.vtp) - i(v.x{$c}.vtn)
   let ti = id / (2 - id)
   let loop = (tv * ti - 1) / (tv + ti + 2)

@@ -5,12 +5,13 @@
 .include refs.spice
 
 * The latches make the operating point fail, so every run starts from 0 V
-* (tran with uic) and the supplies ramp in 1 us (refs.spice). RST_N is
-* released and the clock starts once they are up. The input comes from a
+* (tran with uic) and the supplies ramp in 1 us (refs.spice). The clock
+* starts once they are up, and RST_N is held low for nrst running clocks, as
+* the datasheet requires, then released within p2. The input comes from a
 * 100 ohm driver. Every deck on this rig limits the time step to 2 ns: runs
 * whose steps grew to 20 ns between clock edges stopped on a rising edge
 * with a time step too small (doc/design_notes.rst, section 1.11).
-.subckt rig CLK BIT VDDA params: fast=0 fclk=1.28e6 vin=0 nclk=193 tramp=1u
+.subckt rig CLK BIT VDDA params: fast=0 fclk=1.28e6 vin=0 nclk=201 nrst=8 tramp=1u
 xref  VDDA vddd vcm vrefp vrefn ibias refs tramp={tramp}
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2+vin/2})
 rinp  inp0  vinp  100
@@ -20,7 +21,7 @@ vclk  clk0  0     pulse(0 {vddd} {tramp+0.5/fclk} 150p 150p {0.5/fclk-150p} {1/f
 rclk  clk0  CLK   50
 vmode mode0 0     pwl(0 0 {tramp} {fast*vddd})
 rmode mode0 mode  1k
-vrst  rst0  0     pwl(0 0 {tramp+0.25/fclk} 0 {tramp+0.25/fclk+200p} {vddd})
+vrst  rst0  0     pwl(0 0 {tramp+(nrst+0.25)/fclk} 0 {tramp+(nrst+0.25)/fclk+200p} {vddd})
 rrst  rst0  rstn  1k
 xdut  vinp vinn vrefp vrefn vcm ibias CLK mode rstn BIT VDDA vddd 0 modulator
 .ends rig

@@ -27,8 +27,8 @@ def supply():
     return vddd
 
 
-def measure_file(path, vddd):
-    """Return the DC level in volts and the number of valid decisions of one run."""
+def measure_file(path, vddd, skip=0):
+    """Return the DC level in volts and the number of valid decisions of one run, after skip clocks."""
     # Benches with several copies name their nodes clkq0, bitq0 and so on, so the
     # columns are taken in order and their names only checked.
     vectors = read_wrdata(path)
@@ -37,6 +37,7 @@ def measure_file(path, vddd):
         raise MeasureError(f"{path}: columns are {' '.join(names)}, not time, a clock and a bit")
 
     y, valid = sample_bits(vectors[names[0]], vectors[names[1]], vectors[names[2]], vddd)
+    y, valid = y[skip:], valid[skip:]
     try:
         level = dc_level(y, valid)
     except MeasureError as error:
@@ -50,9 +51,13 @@ def main(argv=None):
         description="Print the DC level of every dclevel_MODE_LEVEL.txt in a run folder.",
     )
     parser.add_argument("--run", required=True, help="run folder of the bench")
+    parser.add_argument("--skip", type=int, default=0, metavar="N",
+                        help="clocks of reset at the start of each run, whose decisions are dropped")
     args = parser.parse_args(argv)
 
     try:
+        if args.skip < 0:
+            raise MeasureError(f"--skip {args.skip} is negative")
         vddd = supply()
         paths = sorted(Path(args.run).glob("dclevel_*.txt"))
         if not paths:
@@ -65,7 +70,7 @@ def main(argv=None):
         results = []
         for path in paths:
             mode, key = NAME.fullmatch(path.name).groups()
-            level, valid = measure_file(path, vddd)
+            level, valid = measure_file(path, vddd, args.skip)
             results.append((mode, key, level, valid))
     except MeasureError as error:
         print(f"dclevel: {error}", file=sys.stderr)

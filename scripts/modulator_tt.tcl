@@ -11,10 +11,10 @@ set folder $env(SIGNOFF_DIR)
 
 # mode level fast clock stop
 set cases {
-    {quiet 0   0 1.28e6 152.6u}
-    {quiet m50 0 1.28e6 152.6u}
-    {fast  0   1 5.12e6 38.9u}
-    {fast  m50 1 5.12e6 38.9u}
+    {quiet 0   0 1.28e6 158.2u}
+    {quiet m50 0 1.28e6 158.2u}
+    {fast  0   1 5.12e6 40.4u}
+    {fast  m50 1 5.12e6 40.4u}
 }
 array set inputs {0 0 m50 -0.3}
 
@@ -31,7 +31,7 @@ foreach case $cases {
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $root/benches/rig.spice"
-    puts $deck "xrig clk bit vdda rig fast=$fast fclk=$clock vin=$inputs($level) nclk=193"
+    puts $deck "xrig clk bit vdda rig fast=$fast fclk=$clock vin=$inputs($level)"
     puts $deck ".tran 20n $stop 0 2n uic"
     puts $deck ".save v(clk) v(bit)"
     puts $deck ".control"
@@ -86,7 +86,7 @@ if {[llength $failed]} {
     exit 1
 }
 
-if {[catch {exec python3 -m measure.dclevel --run $folder 2>@1} result]} {
+if {[catch {exec python3 -m measure.dclevel --run $folder --skip 8 2>@1} result]} {
     puts stderr "modulator_tt: $result"
     exit 1
 }

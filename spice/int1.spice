@@ -2,14 +2,15 @@
 * int1.spice   first integrator, ota1 with its capacitor network
 * ------------------------------------------------------------------------------
 .subckt int1 VINP VINN VREFP VREFN VCM VCMI X2P X2N OUTP OUTN
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
++ P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB RST RSTB
 + VBP VBPC VBNC VBN MODE MODEB VDDA VDDD VSS
 
-* The summing node of the positive path drives the inverting input, so that
-* OUTP - OUTN follows +(Cs/Ci)(VIN - VDAC), as the loop equations assume.
-xsc   VINP VINN VREFP VREFN VCM VCMI X2P X2N SUMP SUMN OUTP OUTN
-+     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB VDDD VSS int1_sc
-xota  SUMN SUMP OUTP OUTN VCM VBP VBPC VBNC VBN MODE MODEB P1 P1B P2 P2B VDDA VSS ota1
+* With CH low the summing node of the positive path drives the inverting
+* input, so that OUTP - OUTN follows +(Cs/Ci)(VIN - VDAC), as the loop
+* equations assume. The choppers inside int1_sc cross both sides together.
+xsc   VINP VINN VREFP VREFN VCM VCMI X2P X2N SUMP SUMN OUTP OUTN AMPINP AMPINN AMPOUTP AMPOUTN
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB RST RSTB VDDD VSS int1_sc
+xota  AMPINP AMPINN AMPOUTP AMPOUTN VCM VBP VBPC VBNC VBN MODE MODEB P1 P1B P2 P2B VDDA VSS ota1
 
 * wire loads
 xcsp  SUMP VSS cparasitic c=15f

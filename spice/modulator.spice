@@ -7,18 +7,18 @@
 .subckt modulator VINP VINN VREFP VREFN VCM IBIAS CLK MODE RST_N BIT VDDA VDDD VSS
 
 * clocks and bias
-xclk  CLK MODE BIT P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
-+     P1M P1MB P2M P2MB STROBE MODEB VDDD VSS clkgen
+xclk  CLK MODE BIT RST_N P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
++     P1M P1MB P2M P2MB STROBE MODEB CH CHB RST RSTB ARM VDDD VSS clkgen
 xbias IBIAS MODE MODEB VBP VBPC VBNC VBN VCMI VDDA VSS bias
 
 * loop
 xint1 VINP VINN VREFP VREFN VCM VCMI X2P X2N X1P X1N
-+     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB RST RSTB
 +     VBP VBPC VBNC VBN MODE MODEB VDDA VDDD VSS int1
 xint2 X1P X1N VREFP VREFN VCM VCMI X2P X2N
-+     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB RST RSTB
 +     VBP VBPC VBNC VBN MODE MODEB VDDA VDDD VSS int2
-xcmp  X2P X2N STROBE RST_N BIT BITB VDDA VDDD VSS comparator
+xcmp  X2P X2N STROBE ARM BIT BITB VDDA VDDD VSS comparator
 
 * wire loads between blocks
 xcx1p X1P    VSS cparasitic c=20f
@@ -27,6 +27,10 @@ xcx2p X2P    VSS cparasitic c=20f
 xcx2n X2N    VSS cparasitic c=20f
 xcbit BIT    VSS cparasitic c=10f
 xcstb STROBE VSS cparasitic c=10f
+xcch  CH     VSS cparasitic c=20f
+xcchb CHB    VSS cparasitic c=20f
+xcrst RST    VSS cparasitic c=15f
+xcrsb RSTB   VSS cparasitic c=15f
 xcmi  VCMI   VSS cparasitic c=30f
 xcp1  P1     VSS cparasitic c=20f
 xcp1b P1B    VSS cparasitic c=20f

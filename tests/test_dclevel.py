@@ -31,12 +31,13 @@ def write_run(write_wrdata, folder, name, values):
     return write_wrdata(folder / f"dclevel_{name}.txt", levels, vddd=VDDD)
 
 
-def run(folder, monkeypatch, capsys, vddd=str(VDDD)):
+def run(folder, monkeypatch, capsys, vddd=str(VDDD), skip=None):
     if vddd is None:
         monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_VDDD", vddd)
-    status = dclevel.main(["--run", str(folder)])
+    extra = [] if skip is None else ["--skip", str(skip)]
+    status = dclevel.main(["--run", str(folder)] + extra)
     output = capsys.readouterr()
     figures = dict(line.split(" = ") for line in output.out.splitlines())
     return status, figures, output.err
@@ -69,6 +70,27 @@ def test_error_is_worst_of_files(tmp_path, write_wrdata, monkeypatch, capsys, or
     assert status == 0
     assert float(figures[f"level_{worse}_mv"]) == pytest.approx(FIRST_BOXCAR_LEVEL * 1e3, abs=1e-3)
     assert float(figures["error_pct"]) == pytest.approx(FIRST_BOXCAR_LEVEL / 1.2 * 100, abs=1e-4)
+
+
+def test_skip_drops_reset_clocks(tmp_path, write_wrdata, monkeypatch, capsys):
+    # Eight preset ones, then the decisions of the earlier cases: the window
+    # moves by eight, so it reads FIRST_BOXCAR_LEVEL only with --skip 8.
+    write_run(write_wrdata, tmp_path, "quiet_0", [1] * 8 + decisions(low_window_bits=54))
+    status, figures, _ = run(tmp_path, monkeypatch, capsys, skip=8)
+    assert status == 0
+    assert float(figures["level_quiet_0_mv"]) == pytest.approx(FIRST_BOXCAR_LEVEL * 1e3, abs=1e-3)
+    assert figures["valid_quiet_0"] == "200"
+
+    status, figures, _ = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert float(figures["level_quiet_0_mv"]) != pytest.approx(FIRST_BOXCAR_LEVEL * 1e3, abs=1.0)
+
+
+def test_refuses_negative_skip(tmp_path, write_wrdata, monkeypatch, capsys):
+    write_run(write_wrdata, tmp_path, "quiet_0", decisions())
+    status, _, error = run(tmp_path, monkeypatch, capsys, skip=-1)
+    assert status == 1
+    assert "negative" in error
 
 
 def test_invalid_bit_outside_window_counts(tmp_path, write_wrdata, monkeypatch, capsys):

@@ -31,8 +31,10 @@ C {ipin.sym} -400 460 0 0 {name=p19 lab=P2Y}
 C {ipin.sym} -400 480 0 0 {name=p20 lab=P2YB}
 C {ipin.sym} -400 500 0 0 {name=p21 lab=P2N}
 C {ipin.sym} -400 520 0 0 {name=p22 lab=P2NB}
-C {iopin.sym} -400 540 0 0 {name=p23 lab=VDDD}
-C {iopin.sym} -400 560 0 0 {name=p24 lab=VSS}
+C {ipin.sym} -400 540 0 0 {name=p23 lab=RST}
+C {ipin.sym} -400 560 0 0 {name=p24 lab=RSTB}
+C {iopin.sym} -400 580 0 0 {name=p25 lab=VDDD}
+C {iopin.sym} -400 600 0 0 {name=p26 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CSAP model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l1 sig_type=std_logic lab=ATP}
 C {lab_pin.sym} 0 230 0 1 {name=l2 sig_type=std_logic lab=ABP}
@@ -245,3 +247,35 @@ C {lab_pin.sym} 1040 1230 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 1200 0 0 {name=CWDBN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1300 1170 0 1 {name=l155 sig_type=std_logic lab=DBN}
 C {lab_pin.sym} 1300 1230 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1200 0 0 {name=MZON l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1170 0 1 {name=l157 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1540 1200 0 0 {name=l158 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1580 1230 0 1 {name=l159 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1580 1200 0 1 {name=l160 sig_type=std_logic lab=VSS}
+T {clamps the OTA while its inputs are tied} 1590 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1200 0 0 {name=MZOP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 1170 0 1 {name=l161 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1800 1200 0 0 {name=l162 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1840 1230 0 1 {name=l163 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1840 1200 0 1 {name=l164 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MZSPN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l165 sig_type=std_logic lab=SUMP}
+C {lab_pin.sym} -20 1400 0 0 {name=l166 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 20 1430 0 1 {name=l167 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 20 1400 0 1 {name=l168 sig_type=std_logic lab=VSS}
+T {summing node to VCMI in reset} 30 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1400 0 0 {name=MZSPP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1370 0 1 {name=l169 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 240 1400 0 0 {name=l170 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 280 1430 0 1 {name=l171 sig_type=std_logic lab=SUMP}
+C {lab_pin.sym} 280 1400 0 1 {name=l172 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=MZSNN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 1 {name=l173 sig_type=std_logic lab=SUMN}
+C {lab_pin.sym} 500 1400 0 0 {name=l174 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 540 1430 0 1 {name=l175 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 540 1400 0 1 {name=l176 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1400 0 0 {name=MZSNP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1370 0 1 {name=l177 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 760 1400 0 0 {name=l178 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 800 1430 0 1 {name=l179 sig_type=std_logic lab=SUMN}
+C {lab_pin.sym} 800 1400 0 1 {name=l180 sig_type=std_logic lab=VDDD}

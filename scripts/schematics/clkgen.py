@@ -18,8 +18,9 @@ P = dict(
     trip_n=2.0, trip_p=0.5, late_n=1.6,
 )
 
-PORTS = [("ipin", "CLK"), ("ipin", "MODE"), ("ipin", "Y")] + \
+PORTS = [("ipin", "CLK"), ("ipin", "MODE"), ("ipin", "Y"), ("ipin", "RST_N")] + \
     [("opin", n) for n in "P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB STROBE MODEB".split()] + \
+    [("opin", n) for n in "CH CHB RST RSTB ARM".split()] + \
     [("iopin", "VDDD"), ("iopin", "VSS")]
 
 s = Sheet("clkgen", "non-overlapping two-phase clock generator", "VDDD")
@@ -103,5 +104,42 @@ s.section("Comparator strobe")
 s.inv("SB1", "late1_tap", "strobe_on", 0.4, 0.9, note="first stage")
 s.inv("SB2", "strobe_on", "strobe_off", 0.4, 0.9, note="taper")
 s.inv("SB3", "strobe_off", "STROBE", P["strobe_n"], wp(P["strobe_n"]), note="30 fF load")
+
+
+
+def latch(tag, d, enable, q, qb):
+    """Static NAND latch, transparent while enable is high."""
+    s.inv(tag + "I", d, tag.lower() + "_dn", 0.4, 0.9, note="data complement")
+    s.nand2(tag + "S", d, enable, tag.lower() + "_set_n", 0.5, 0.5)
+    s.nand2(tag + "R", tag.lower() + "_dn", enable, tag.lower() + "_reset_n", 0.5, 0.5)
+    s.nand2(tag + "Q", tag.lower() + "_set_n", qb, q, 0.5, 0.5)
+    s.nand2(tag + "B", tag.lower() + "_reset_n", q, qb, 0.5, 0.5)
+
+
+s.section("Reset and chopper flip-flops")
+s.note("The flip-flops take the rising edge of P2B, after every p2 switch has opened, so the\n"
+       "choppers turn over in the gap before p1 and the reset ends on a phase boundary.\n"
+       "CLK runs through the reset, which clears the chopper state synchronously.\n"
+       "ARM frees the comparator's latch one clock after the integrators: their first\n"
+       "decision would otherwise fall on x2 = 0 exactly, which leaves the latch metastable.")
+s.inv("FC", "P2B", "flop_enable_n", 0.4, 0.9, note="master enable")
+s.inv("FE", "flop_enable_n", "flop_enable", 0.4, 0.9, note="slave enable")
+latch("RM", "RST_N", "flop_enable_n", "reset_master", "reset_master_n")
+latch("RS", "reset_master", "flop_enable", "run", "run_n")
+latch("AM", "run", "flop_enable_n", "arm_master", "arm_master_n")
+latch("AS", "arm_master", "flop_enable", "armed", "armed_n")
+s.nor2("TD", "chop", "run_n", "chop_next", 0.4, 1.8, note="toggle, held low in reset")
+latch("TM", "chop_next", "flop_enable_n", "chop_master", "chop_master_n")
+latch("TS", "chop_master", "flop_enable", "chop", "chop_n")
+
+s.section("Chopper and reset drivers")
+s.inv("CHA", "chop", "ch_mid_n", 0.6, 1.3, note="taper")
+s.inv("CHO", "ch_mid_n", "CH", 4.0, 8.8, ngn=2, ngp=4, note="0.55 pF of chopper gates")
+s.inv("CBA", "chop_n", "chb_mid_n", 0.6, 1.3, note="taper")
+s.inv("CBO", "chb_mid_n", "CHB", 4.0, 8.8, ngn=2, ngp=4, note="0.55 pF of chopper gates")
+s.inv("RSA", "run", "RST", 0.5, 1.1, note="reset switches of both integrators")
+s.inv("RSB", "run_n", "RSTB", 0.5, 1.1, note="reset switches of both integrators")
+s.inv("ARA", "armed", "arm_n", 0.4, 0.9, note="buffer")
+s.inv("ARB", "arm_n", "ARM", 0.4, 0.9, note="comparator preset")
 
 Path(__file__).resolve().parents[2].joinpath("xschem", s.name + ".sch").write_text(s.render())

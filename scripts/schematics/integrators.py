@@ -7,17 +7,17 @@ from sheet_network import Sch
 
 XSCHEM = Path(__file__).resolve().parents[2] / 'xschem'
 VS='VSS'; VD='VDDD'
-def tg(s, name, a, b, ph, phb, w, l, note=None):
-    s.mos('nmos', 'M'+name+'N', a, ph, b, VS, w, l, note=note)
-    s.mos('pmos', 'M'+name+'P', a, phb, b, VD, w, l)
+def tg(s, name, a, b, ph, phb, w, l, note=None, ng=1):
+    s.mos('nmos', 'M'+name+'N', a, ph, b, VS, w, l, ng=ng, note=note)
+    s.mos('pmos', 'M'+name+'P', a, phb, b, VD, w, l, ng=ng)
 
 # ---------------- int1_sc
 s = Sch('int1_sc.sch   first integrator capacitors and switches')
 ports = [('in','VINP'),('in','VINN'),('in','VREFP'),('in','VREFN'),('in','VCM'),('in','VCMI'),('in','X2P'),('in','X2N'),
-         ('io','SUMP'),('io','SUMN'),('io','OUTP'),('io','OUTN'),
+         ('io','SUMP'),('io','SUMN'),('io','OUTP'),('io','OUTN'),('io','AMPINP'),('io','AMPINN'),('io','AMPOUTP'),('io','AMPOUTN'),
          ('in','P1'),('in','P1B'),('in','P1E'),('in','P1EB'),('in','P2'),('in','P2B'),('in','P2E'),('in','P2EB'),
          ('in','P2Y'),('in','P2YB'),('in','P2N'),('in','P2NB'),('in','P1M'),('in','P1MB'),('in','P2M'),('in','P2MB'),
-         ('io','VDDD'),('io','VSS')]
+         ('in','CH'),('in','CHB'),('in','RST'),('in','RSTB'),('io','VDDD'),('io','VSS')]
 s.pins(ports)
 for side, other in (('P','N'),('N','P')):
     top, bot = 'TOP'+side, 'BOT'+side
@@ -27,8 +27,8 @@ for side, other in (('P','N'),('N','P')):
     tg(s, 'IN'+side, bot, 'VIN'+side, 'P1', 'P1B', '16u', '0.3u', note='L 0.3u lowest Ron at ss, 1.8k worst')
     dac_hi = 'P2YB' if side=='P' else 'P2NB'
     dac_lo = 'P2N' if side=='P' else 'P2Y'
-    s.mos('pmos', 'MRP'+side, bot, dac_hi, 'VREFP', VD, '4u', '0.13u', note='1k at 0.9 V, ss')
-    s.mos('nmos', 'MRN'+side, bot, dac_lo, 'VREFN', VS, '4u', '0.13u', note='1k at 0.3 V, ss')
+    s.mos('pmos', 'MRP'+side, bot, dac_hi, 'VREFP', VD, '8u', '0.13u', ng=2, note='500 ohm at 0.9 V, ss, in series with Cs in p2')
+    s.mos('nmos', 'MRN'+side, bot, dac_lo, 'VREFN', VS, '8u', '0.13u', ng=2, note='500 ohm at 0.3 V, ss')
     # The top plate jumps with its bottom plate when p2 starts, up to 0.9 V,
     # where an NMOS alone is cut off at ss and -40 C: the PMOS half carries
     # the charge there, and the pair conducts alike both ways.
@@ -48,6 +48,23 @@ for side, other in (('P','N'),('N','P')):
         tg(s, 'RT%s%d'%(side,k), rt, 'VCMI', p1e, p1eb, '0.5u', '0.13u')
         tg(s, 'RS%s%d'%(side,k), rt, 'SUM'+other, p2e, p2eb, '0.5u', '0.13u', note='polarity crossed' if k==0 else None)
         s.par('CW'+rt, rt, VS, '2f'); s.par('CW'+rb, rb, VS, '3f')
+
+# Choppers of ota1. CH low passes SUMP to the inverting input and each OTA
+# output to the integrator output of its own side; CH high crosses both, so
+# the loop sign holds and the OTA's offset and flicker alternate every clock.
+for side, other in (('P','N'),('N','P')):
+    s.mos('nmos', 'MCI%sS'%side, 'SUM'+side, 'CHB', 'AMPIN'+other, VS, '20u', '0.3u', ng=4,
+          note='95 ohm at VCMI, ff: 8kTR is input noise' if side=='P' else None)
+    s.mos('nmos', 'MCI%sX'%side, 'SUM'+side, 'CH', 'AMPIN'+side, VS, '20u', '0.3u', ng=4)
+    tg(s, 'CO%sS'%side, 'AMPOUT'+side, 'OUT'+side, 'CHB', 'CH', '48u', '0.3u', ng=8,
+       note='L 0.3u lowest Ron mid-rail at ss; pole 5x p1 crossover' if side=='P' else None)
+    tg(s, 'CO%sX'%side, 'AMPOUT'+side, 'OUT'+other, 'CH', 'CHB', '48u', '0.3u', ng=8)
+    s.par('CWAMPIN'+side, 'AMPIN'+side, VS, '5f'); s.par('CWAMPOUT'+side, 'AMPOUT'+side, VS, '10f')
+
+# reset: outputs shorted, summing nodes to VCMI, Ci left alone
+tg(s, 'ZO', 'OUTP', 'OUTN', 'RST', 'RSTB', '4u', '0.3u', note='clamps the OTA while its inputs are tied')
+tg(s, 'ZSP', 'SUMP', 'VCMI', 'RST', 'RSTB', '1u', '0.3u', note='summing node to VCMI in reset')
+tg(s, 'ZSN', 'SUMN', 'VCMI', 'RST', 'RSTB', '1u', '0.3u')
 s.write(XSCHEM / 'int1_sc.sch')
 
 # ---------------- int2_sc
@@ -55,7 +72,7 @@ s = Sch('int2_sc.sch   second integrator capacitors and switches')
 ports = [('in','X1P'),('in','X1N'),('in','VREFP'),('in','VREFN'),('in','VCM'),('in','VCMI'),
          ('io','SUMP'),('io','SUMN'),('io','OUTP'),('io','OUTN'),
          ('in','P1'),('in','P1B'),('in','P1E'),('in','P1EB'),('in','P2'),('in','P2B'),('in','P2E'),('in','P2EB'),
-         ('in','P2Y'),('in','P2YB'),('in','P2N'),('in','P2NB'),('io','VDDD'),('io','VSS')]
+         ('in','P2Y'),('in','P2YB'),('in','P2N'),('in','P2NB'),('in','RST'),('in','RSTB'),('io','VDDD'),('io','VSS')]
 s.pins(ports)
 for side, other in (('P','N'),('N','P')):
     at, ab, dt, db = 'AT'+side, 'AB'+side, 'DT'+side, 'DB'+side
@@ -75,4 +92,9 @@ for side, other in (('P','N'),('N','P')):
     tg(s, 'DS'+side, dt, 'SUM'+side, 'P2E', 'P2EB', '1u', '0.13u')
     for n, c in ((at,'3f'),(ab,'5f'),(dt,'3f'),(db,'5f')):
         s.par('CW'+n, n, VS, c)
+
+# reset, as in int1_sc
+tg(s, 'ZO', 'OUTP', 'OUTN', 'RST', 'RSTB', '2u', '0.3u', note='clamps the OTA while its inputs are tied')
+tg(s, 'ZSP', 'SUMP', 'VCMI', 'RST', 'RSTB', '1u', '0.3u', note='summing node to VCMI in reset')
+tg(s, 'ZSN', 'SUMN', 'VCMI', 'RST', 'RSTB', '1u', '0.3u')
 s.write(XSCHEM / 'int2_sc.sch')

@@ -35,6 +35,7 @@ OTA1 = dict(title="folded-cascode OTA of the first integrator",
 
 OTA2 = copy.deepcopy(OTA1)
 OTA2.pop("sizing")
+OTA1["drawn"] = True
 OTA2.update(title="folded-cascode OTA of the second integrator",
             units=dict(tail=2, src=1, fold=2), in_w=27, in_l=1, in_ng=3, nc_w=13.5, nc_l=0.5, nc_ng=3,
             ls_w=2.5, ls_l=0.5, ls_ng=1, bi_w=2, bi_l=5, ai_w=2, ai_l=5, a_w=0.25, a_l=12,

@@ -197,7 +197,9 @@ def ota(name, p):
         c.nmos(f"MVCM{s}N", "VCM", "P2", f"CMOUT{s}", "VSS", cm["tw"], cm["tl"], 1, "as MOUTPN" if first else "as MOUTPN", g)
         c.pmos(f"MVCM{s}P", "VCM", "P2B", f"CMOUT{s}", "VDDA", cm["tpw"], cm["tl"], 1, "as MOUTPP" if first else "as MOUTPP", g)
         c.nmos(f"MVBN{s}", "VBN", "P2", f"CMCTL{s}", "VSS", cm["nw"], cm["tl"], 1, "as MCTLP" if first else "as MCTLP", g)
-    c.wires()
+    # A drawn cell takes its wiring from extraction, so it has no wire loads.
+    if not p.get("drawn"):
+        c.wires()
     c.texts.append("T {The boosters hold each fold node near 0.24 V, one NMOS gate-source\nvoltage below the level shift, so VBNC is not used here.} -400 100 0 0 0.3 0.3 {}")
     c.texts.append("T {The sink legs of the fast mode take VBN, not CTRL, so that switching\nthem in does not share charge with the control node.} -400 180 0 0 0.3 0.3 {}")
     c.texts.append("T {The switched capacitors are refreshed to VCM - VBN in p2 and join\nthe fixed ones in p1.} -400 260 0 0 0.3 0.3 {}")

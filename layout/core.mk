@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------------------
+# core.mk   layout and sign-off of the first integrator core
+# ------------------------------------------------------------------------------
+CORE_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CONFIG  := signoff/core.toml
+CORE_CELLS   := ota1 int1_sc
+
+.PHONY: core core-layout core-png
+
+# Generated cells are named by a hash of their parameters, so old ones are
+# cleared before each run.
+core-layout: build/layout/bias_schematic.spice
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(CORE_MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
+	    || (tail -20 build/layout/magic.log; exit 1)
+	@for cell in $(CORE_CELLS); do test -s build/layout/$$cell.mag || exit 1; done
+
+core: netlist core-layout
+	signoff run $(CORE_CONFIG)
+
+# The gain bench biases the OTA from the bias schematic, which xschem writes
+# as a top level with its subcircuit lines commented out.
+build/layout/bias_schematic.spice: build/netlist/bias.spice
+	@mkdir -p build/layout
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $< > $@
+
+core-png: core-layout
+	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds layout/ota1.png 1000
+	$(PYTHON_EXE) layout/plot.py $(CORE_CELLS:%=build/layout/%.gds) layout/core.png 1400
