@@ -14,7 +14,7 @@ PYTHON_BASE := $(firstword $(wildcard /usr/bin/python3) python3)
 VENV        := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist schematics venv modulator test signoff clean
+.PHONY: all netlist venv modulator test signoff clean
 
 include model/model.mk
 
@@ -43,16 +43,12 @@ $(VENV)/ready:
 	$(VENV)/bin/python -m pip install -q numpy pytest
 	touch $@
 
-# The schematics are written by their drafting scripts, which hold the sizes.
-schematics:
-	for script in clkgen comparator integrators ota_bias; do python3 scripts/schematics/$$script.py || exit 1; done
-
 # ==============================================================================
 # Whole modulator at one corner
 # ==============================================================================
 
 # The agree benches run the whole modulator at +50% input and print its level.
-modulator: netlist venv
+modulator: netlist venv core-layout
 	signoff sim $(CONFIG) agree_$(MODE) --corner $(CORNER) --out build/signoff/make_modulator
 
 # ==============================================================================
@@ -62,9 +58,12 @@ modulator: netlist venv
 test: netlist model venv
 	python -m pytest -q tests
 
-signoff: netlist model venv
+signoff: netlist model venv core-layout
+	signoff run signoff/core.toml -j $(shell nproc)
 	signoff run $(CONFIG) -j $(shell nproc)
 
 clean:
 	rm -rf build
+
 include layout/core.mk
+include benches/crossings.mk

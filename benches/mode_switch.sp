@@ -34,10 +34,11 @@ xbref ibref hi 0 rbp rbpc rbnc rbn rcmi vdda 0 bias
 + v(rbn) v(rbp) v(rbpc) v(rbnc) v(rcmi)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
-* Every line is sampled at the end of p1 of each fast clock. The static bias
-* lines are judged against the fast-mode bank; VCMI and both output common
-* modes, which the clocked loads move, against their mean over the last two
-* microseconds, and they fail if that mean still moves by more than 0.5 mV
+* Every line is read at the end of p1 of each fast clock. The static bias
+* lines are judged against the fast-mode bank. VCMI and both output common
+* modes carry a ripple that follows the bitstream, so each is read as its
+* mean over the last four clocks and judged against its mean over the last
+* two microseconds; they fail if that mean still moves by more than 0.5 mV
 * from the microsecond before. A line still more than 2 mV off at the last
 * clock reads as the whole window.
 .control
@@ -64,15 +65,38 @@ meas tran ref_cm2 avg cm2 from=$&tbeg to=$&tend
 let e_vcmi = v(xdut.vcmi) - ref_vcmi
 let e_cm1 = cm1 - ref_cm1
 let e_cm2 = cm2 - ref_cm2
-let drift = max(abs(late_vcmi - early_vcmi), max(abs(late_cm1 - early_cm1), abs(late_cm2 - early_cm2)))
+let drift = abs(late_vcmi - early_vcmi)
+if abs(late_cm1 - early_cm1) > drift
+  let drift = abs(late_cm1 - early_cm1)
+end
+if abs(late_cm2 - early_cm2) > drift
+  let drift = abs(late_cm2 - early_cm2)
+end
 
 let worst = 0
-foreach line e_vbn e_vbp e_vbpc e_vbnc e_vcmi e_cm1 e_cm2
+foreach line e_vbn e_vbp e_vbpc e_vbnc
   let last = 0
   let k = 1
   while k <= 61
     let ts = tsw + k/5.12e6 - 2n
     meas tran err find $line at=$&ts
+    if abs(err) > 2m
+      let last = ts - tsw
+    end
+    let k = k + 1
+  end
+  if last > worst
+    let worst = last
+  end
+  let settle_$line = last*1e6
+end
+foreach line e_vcmi e_cm1 e_cm2
+  let last = 0
+  let k = 4
+  while k <= 61
+    let ts = tsw + k/5.12e6 - 2n
+    let tf = ts - 4/5.12e6
+    meas tran err avg $line from=$&tf to=$&ts
     if abs(err) > 2m
       let last = ts - tsw
     end

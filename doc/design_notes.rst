@@ -201,6 +201,103 @@ noise, schematic). The in-band flicker record at tt rose from 38 to 45
 uVrms, so that record, which no row judges, depends on the shunt below
 1 kHz.
 
+1.15 Chopper noise of the first integrator
+------------------------------------------
+
+With ota1 chopped, the noise bench gave 16.22 uVrms at tt against 15.10
+before (`signoff sim` of noise, schematic). Read device by device, the two
+input-chopper switches (12/0.3 um) gave 24% of the integrating-phase white
+noise, as much as the input pair. Only a fifth of that was their channel
+noise. The rest came from the shot noise of their gate currents, which the
+frozen bench integrated as a random walk (section 1.16). The switches were
+widened to 20/0.3 um (95 ohm at VCMI, ff), and the DAC switches, which sit
+in series with Cs in p2 and gave 7%, to 8/0.13 um.
+
+1.16 Gate-current shot noise in the frozen integrator
+-----------------------------------------------------
+
+The gate and junction currents of every device on a summing node charge
+the frozen node, so their held noise grows as 1/f^2 towards the lower end
+of the integral. Integrated from 1 kHz, 10 kHz and 100 kHz, the gate
+shot-noise parts (igs, igd) of the quiet record gave 11.4, 3.6 and 1.1 uV,
+while the channel noise (idid) gave 25.4 uV each time (ngspice on the
+noise deck of the tt run, schematic). The modulator does not hold that
+random walk: each clock's charge q adds to x1 as an input of q / Cs, with
+variance S_i T / 2 for a one-sided current density S_i, and that equals the
+frozen integral from fs / (2 pi^2) up. The integrating-phase records now
+start at 64.85 kHz (quiet) and 259.4 kHz (fast). White noise below the loop
+pole does not move. With the switches of section 1.15 the bench gave 17.66
+uVrms at ff (schematic) and 17.81 uVrms once ota1 and int1_sc were
+extracted.
+
+1.17 Flicker after chopping
+---------------------------
+
+The frozen-integrator band record gave 45 uVrms at tt and 311 uVrms at ff,
+because junction leakage rolls the frozen integrator off below about 1 kHz.
+It is no longer printed. The noise deck now runs ota1 alone, open loop in
+the quiet mode, and takes its input-referred flicker over 10 Hz to 5 kHz
+(17.57 uVrms at tt, 19.39 at ff) and over fs/2 +- 5 kHz and 31 fs/2 +- 5
+kHz, through which a power law is drawn (slope 0.997 to 0.998). The
+integrator keeps the summing-node voltage at each p2 end, so chopping by
+(-1)^n moves every odd multiple of fs/2 into the band with weight 1, under
+the closed-loop p2 response, whose pole the deck reads from the reference
+input (25.6 MHz at tt, 19.1 MHz at ff extracted). measure.noise sums that
+to 100 poles. The chopped flicker is 1.40 uVrms at tt and 1.50 uVrms at ff
+(extracted), against 5. tests/test_noise.py checks the sum against numpy
+1/f noise sampled at each p2 end and chopped.
+
+1.18 First decision after the reset
+-----------------------------------
+
+With both integrators reset, x2 is exactly 0 V differential in a nominal
+simulation when the reset ends, so the comparator's first decision would
+fall on a balanced input and leave the latch metastable, the fault that
+the preset of BIT was there to avoid. clkgen therefore frees the
+comparator's latch (ARM) one clock after the integrators. The first
+integrating clock takes y = +1 from the preset, and x2 has moved before
+the latch decides.
+
+1.19 Run time of the clock-generator bench
+------------------------------------------
+
+With the chopper and reset flip-flops, clkgen_phases took 8.7 CPU-minutes
+at tt with a 50 ps step limit. A 500 ps limit gave the same gap and lead
+to 1 ps (1.782 and 0.702 ns) and moved the chopper delay from 0.885 to
+0.980 ns, which is read from an edge of 0.45 ns (`signoff sim` of
+clkgen_phases at tt, schematic).
+
+1.20 Drawn core
+---------------
+
+ota1 and int1_sc are drawn by layout/core.tcl and layout/int1_sc.tcl and
+pass the kit's DRC and netgen LVS (`signoff run signoff/core.toml`, SIGNOFF
+PASS). The failures met while drawing, each with its fix, were these:
+
+- Magic refuses two equal generated cells on one spot, so each instance is
+  created at its own spot and then moved.
+- The kit's size conversion turns "54u" into 0, so the script computes the
+  finger widths itself.
+- Metal2 gate bars came 0.105 to 0.15 um from full-length drain and source
+  vias (M2.b); the vias now cover 80%.
+- Small Metal1, Metal2 and Via1 pads broke M1.d, M2.d and V1.c, and single
+  riser tracks M5.d; the pads and tracks were enlarged.
+- Adjacent INN and OUTP tracks coupled 4.4 fF and cut the extracted DC loop
+  gain at tt from 73.1 to 63.9 dB; the tracks were reordered with the
+  inputs farthest from the outputs.
+- Magic's cap_cmim generator refuses plates under 2 um and leaves no Vmim
+  cut at 1.29 um (MIM.h), so the Cr units are painted directly.
+- A TopMetal1 tab narrower than its plate formed a diagonal neck (TM1.a);
+  the tab now covers the plate's width.
+- A two-finger device's source strap stopped short of its riser in
+  wire_mos; int1_sc.tcl adds a Metal3 bridge.
+- Long parallel resonator tracks coupled up to 16 fF and put Cs:Ci 0.73%
+  off at tt; wider device gaps brought it to 0.13%.
+
+The extracted resonator units are 23 to 27 fF a side instead of 10.8 fF,
+because their routing to the switches adds 12 to 16 fF, and P and N differ
+by 3.6 fF. signoff/pending lists it (int1-resonator-wiring).
+
 2 Attempts at missed limits
 ===========================
 

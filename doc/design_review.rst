@@ -13,6 +13,8 @@ The plan was reviewed twice against the specification and the locked limits
 before the circuit was built. Each review worked concrete cases through the
 plan and reported only faults that it could show with a failing case. The
 plan was then fixed. The first review gave R1 to R9, the second S1 to S4.
+The first circuit was reviewed in turn (C1 to C9), and a reading of its
+repairs gave D1 to D4 (section 3).
 Results are from the schematic unless a row says otherwise, and each names
 the run that gave it.
 
@@ -150,3 +152,119 @@ signoff/pending.
        shifted left by three bits, and the bench checks absolute codes.
      - Not built yet. The rule is in the README (section 2) and stands in
        signoff/pending.
+
+3 Review of the first circuit
+=============================
+
+The findings on the first circuit and on its repairs are listed in the
+following table, serious ones first. Figures marked extracted come from
+runs in which ota1 and int1_sc are simulated from their drawn layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - C1
+     - Quiet mode, ff: ota1's own input-referred flicker of 19.4 µVrms over
+       10 Hz to 5 kHz puts the SNDR near 77.3 dB against the 78 dB row.
+     - serious
+     - ota1 chopped at fs/2, the choppers in int1_sc, driven by a divide-by-two
+       in clkgen on the rising edge of P2B.
+     - Project row flicker_quiet, at most 5 µVrms at every corner (noise
+       bench): 1.40 µVrms at tt (schematic) and 1.50 µVrms at ff (extracted),
+       from ota1's own flicker of 17.57 and 19.39 µVrms. clock_chop holds the
+       chopper edges after p2 (0.98 ns at tt).
+   * - C2
+     - The frozen-integrator band record (45 µVrms at tt, 311 µVrms at ff) is
+       no flicker figure.
+     - serious
+     - The noise deck runs ota1 alone and takes its input-referred flicker at
+       fs/2 and 31 fs/2; measure.noise sums every odd multiple of fs/2 under
+       the closed-loop p2 response (design notes, section 1.17).
+     - tests/test_noise.py ``test_chopped_flicker_matches_simulation``
+       compares the sum with numpy 1/f noise sampled at each p2 end and
+       chopped, within 10%, and shows that the weights of a continuous-time
+       chopper read less than half.
+   * - C3
+     - Clean clone, empty HOME: ``make test`` stops with "No module named
+       pytest".
+     - serious
+     - ``make test`` and ``make modulator`` make their own venv
+       (build/venv) with numpy and pytest.
+     - .ci/run calls ``make test`` as the README writes it.
+   * - C4
+     - One CI run took 47 min against the 30-minute aim.
+     - serious
+     - Time points per clock measured against step limit and tolerance
+       (design notes, section 1.21); startup cut from 193 to 33 clocks,
+       int1_settle to the clocks it judges, power to 29 clocks.
+     - README section 6 gives the CPU time of each bench and the wall time
+       of the whole run.
+   * - C5
+     - Power-up at ss: the summing nodes take 40 fast clocks to reach VCMI.
+     - serious
+     - RST_N low shorts each OTA's outputs and ties its summing nodes to
+       VCMI; clkgen releases it on a phase boundary.
+     - Project row startup_sum, at most 20 mV at every p1 end after the
+       reset, at every corner: 11.2 mV at tt (schematic). int1_settle now
+       judges the fourth and fifth clocks after the release.
+   * - C6
+     - VCMI took 15.8 µs after a quiet-to-fast change, and each line was
+       judged against its own final mean.
+     - minor
+     - The static bias lines are judged against a bias bank held in the
+       fast mode; VCMI and both output common modes, as four-clock means,
+       against their settled mean, failing if that still drifts.
+     - Project row mode_switch_settle, at most 9 µs at every corner.
+   * - C7
+     - noise_quiet was 19.82 µVrms at ff against 20, with the input pair at
+       29 to 35% of the integrating-phase white noise.
+     - minor
+     - Input chopper 20/0.3 µm and DAC switches 8/0.13 µm; the integrating
+       phase integrated from fs/(2 π²), where gate-current shot noise no
+       longer counts as a random walk (design notes, sections 1.15 and 1.16).
+     - noise_quiet 17.81 µVrms at ff (extracted). The input pair gives 30%,
+       not the 55% aimed for; signoff/pending lists it.
+   * - C8
+     - The xschem sheets were written by a schematic writer.
+     - minor
+     - The writer is retired; the sheets are edited as sources.
+     - Reading the tree.
+   * - C9
+     - The README did not open with its results.
+     - minor
+     - The README opens with the IP, its block diagram and its results.
+     - Reading the README.
+   * - D1
+     - The integrator reset let go before the CMFB had settled, because the
+       CMFB does nothing without CLK.
+     - serious
+     - RST_N must stay low for at least 8 running clocks; every bench
+       follows that, and the release falls at the end of a p2.
+     - startup_sum (C5); startup 5 clocks at tt against 16 (schematic).
+   * - D2
+     - The input chopper's resistance is input noise.
+     - serious
+     - Input chopper 20/0.3 µm NMOS at VCMI (95 Ω at ff); output chopper
+       transmission gates 48/0.3 µm.
+     - noise bench and ota1_loop with both choppers in place at every
+       corner: ota_pm_fast_p1 69.5 deg at ss (extracted).
+   * - D3
+     - The flicker formula was a continuous-time chopper's.
+     - serious
+     - Weight 1 at every odd multiple of fs/2 under the closed-loop p2
+       response.
+     - The numpy test of C2.
+   * - D4
+     - A step limit scaled to the clock period neither saves time nor avoids
+       the stops.
+     - serious
+     - An absolute 2 ns limit is kept; tolerances and limits were measured
+       on a 48-clock fast run at 0% (design notes, section 1.21).
+     - Regression runs of the stopped cases (``make regress``).
+

@@ -8,7 +8,6 @@ E {}
 T {------------------------------------------------------------
 bias.sch   mirror bank, cascode gates and input level
 ------------------------------------------------------------} -400 -500 0 0 0.5 0.5 {}
-T {Written by scripts/schematics/ota_bias.py, which holds the sizes.} -400 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IBIAS}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=MODE}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=MODEB}

@@ -8,7 +8,6 @@ E {}
 T {------------------------------------------------------------
 comparator.sch   StrongARM latch with preset NAND SR latch
 ------------------------------------------------------------} 0 -500 0 0 0.5 0.5 {}
-T {Written by scripts/schematics/comparator.py, which holds the sizes.} 0 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -500 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -500 -280 0 0 {name=p2 lab=INN}
 C {ipin.sym} -500 -260 0 0 {name=p3 lab=CLK}

@@ -8,7 +8,6 @@ E {}
 T {------------------------------------------------------------
 int2_sc.sch   second integrator capacitors and switches
 ------------------------------------------------------------} 0 -400 0 0 0.5 0.5 {}
-T {Written by scripts/schematics/integrators.py, which holds the sizes.} 0 -260 0 0 0.3 0.3 {}
 C {ipin.sym} -400 100 0 0 {name=p1 lab=X1P}
 C {ipin.sym} -400 120 0 0 {name=p2 lab=X1N}
 C {ipin.sym} -400 140 0 0 {name=p3 lab=VREFP}
