@@ -298,6 +298,28 @@ The extracted resonator units are 23 to 27 fF a side instead of 10.8 fF,
 because their routing to the switches adds 12 to 16 fF, and P and N differ
 by 3.6 fF. signoff/pending lists it (int1-resonator-wiring).
 
+1.21 Gain of the first OTA at the crossed corners
+-------------------------------------------------
+
+ota1_gain at ff transistors, 85 C and 1.08 V (the ff_hot_low crossing of
+`make crossings`, schematic) gave 51.4 dB in the fast mode against 55, and
+55.5 dB in the quiet mode. The other crossings held: 69.3 to 76.0 dB (ss
+cold at 1.32 V, ss with bcs passives, ff with wcs passives). The cause has
+not been analysed yet, so the block is not mended, and the case stands in
+signoff/pending (ota1-gain-ff-hot-low).
+
+1.22 Summing nodes after the reset at ss
+----------------------------------------
+
+With ota1 and int1_sc extracted, int1_settle at ss found no entry into the
+0.1% band by the end of p2 four clocks after the release (89.1 ns, the
+whole of p2). Read at that clock, the summing node SUMP was at 0.519 V and
+VCMI at 0.414 V, against 0.322 and 0.323 V at clock 44, where the same
+step settles in 64.9 ns (`signoff sim` of a fast-only copy of the deck at
+ss, extracted). The output common mode was still rising when the reset
+ended after eight clocks, and the floating summing nodes followed it
+through Ci. The attempts are recorded in section 2.2.
+
 2 Attempts at missed limits
 ===========================
 
@@ -323,3 +345,54 @@ cascodes recover from slowly. The records so far are:
    (`signoff sim` of int1_settle at each corner, schematic).
 
 The row is met at every corner and has left signoff/pending.
+
+2.2 Full-scale settling after the reset, extracted (int1_settle.settle_fast_ns)
+-------------------------------------------------------------------------------
+
+int1_settle now judges the fourth and fifth clocks after the release of
+RST_N, with both choppers in place and ota1 and int1_sc extracted. The
+records at ss are:
+
+1. Choppers and reset, schematic: 59.7 ns at tt (`signoff sim`, schematic);
+   extracted at ss: 89.1 ns, no entry into the band (section 1.22).
+2. Output chopper halved to 24/0.3 um, to lower its load: 89.1 ns at ss,
+   unchanged (fast-only copy of the deck, extracted).
+3. VCMI from 25 uA into 12 kOhm instead of 5 uA into 60 kOhm: VCMI was at
+   0.348 V four clocks after the release, but SUMP at 0.526 V, and the
+   step again found no entry (89.2 ns); 65.0 ns at clock 24 and 64.9 ns at
+   clock 44 (fast-only copy, extracted). Not kept, because it did not mend
+   the row and was not run through CI.
+
+4. The same VCMI and RST_N held for 24 clocks instead of 8: four clocks
+   after the release VCMI was at 0.3225 V and SUMP at 0.3186 V, and the
+   steps at clocks 28 and 29 settled in about 68 ns, read from the band
+   entries of the log (fast-only copy, extracted, ss). The deck's later
+   clocks lay past its stop time, so it printed no row figure.
+
+The cause is the length of the reset at ss, not the OTA, which settles the
+step in 64.9 ns once its summing nodes are at VCMI. Record 4 mends the row
+at ss, but it came after the whole CI run had started and was not run at
+tt and ff or through the whole-modulator benches, so the circuit keeps
+8 reset clocks and the 60 kOhm VCMI for now, and signoff/pending lists the
+row with its figure.
+
+2.3 Share of the input pair in the white noise (noise bench)
+------------------------------------------------------------
+
+The input pair should give more than 55% of the integrating-phase white
+noise, so that noise_quiet keeps its margin at ff with the choppers in
+place, and noise_quiet should reach about 17 uVrms at ff for the stretch
+row. The records are:
+
+1. Choppers in place (12/0.3 um input chopper), integrated from 1 kHz:
+   16.22 uVrms at tt, pair 25% (schematic).
+2. Input chopper 20/0.3 um and DAC switches 8/0.13 um, and the integrating
+   phase integrated from fs/(2 pi^2) (section 1.16): 17.66 uVrms at ff,
+   pair 30% (schematic); 17.81 uVrms at ff with ota1 and int1_sc
+   extracted.
+
+noise_quiet is met at every corner. The pair's share and the 17 uVrms
+aim are not; the folding sinks and PMOS sources (gm/ID 10) give 15 and 17%
+at ff, and lowering their gm costs headroom at ss. signoff/pending lists
+it (ota1-noise-share).
+

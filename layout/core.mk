@@ -9,7 +9,7 @@ CORE_CELLS   := ota1 int1_sc
 
 # Generated cells are named by a hash of their parameters, so old ones are
 # cleared before each run.
-core-layout: build/layout/bias_schematic.spice
+core-layout: build/layout/bias_schematic.spice $(CORE_CELLS:%=build/layout/%_lvs.spice)
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(CORE_MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
@@ -18,6 +18,13 @@ core-layout: build/layout/bias_schematic.spice
 
 core: netlist core-layout
 	signoff run $(CORE_CONFIG)
+
+# The schematics keep their estimated wire loads for the benches of
+# signoff/modulator.toml. The drawn cells are matched against a copy without
+# them, because extraction gives the wiring of the layout.
+build/layout/%_lvs.spice: build/netlist/%.spice
+	@mkdir -p build/layout
+	grep -v ' cparasitic ' $< > $@
 
 # The gain bench biases the OTA from the bias schematic, which xschem writes
 # as a top level with its subcircuit lines commented out.

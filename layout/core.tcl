@@ -334,22 +334,28 @@ proc wire_cap {name} {
 # its track, and Metal4 spines join the tracks of a net from row to row.
 
 # Each group is {tap net devices}: tap is n (ntap ring in an n-well), p (ptap
-# ring) or - (no ring). Devices sit on one baseline, left to right.
-proc row {groups} {
+# ring) or - (no ring). Devices sit on one baseline, left to right, gap
+# apart, from x = 0 or centred on centre.
+proc row {groups {gap ""} {centre ""}} {
     global dev cursor device_gap ring_gap ring_width group_gap channel_gap
     set ::risers {}
+    if {$gap eq ""} {set gap $device_gap}
+    set margin [expr {$ring_gap + $ring_width}]
 
     set height 0
+    set width [expr {-$group_gap}]
     foreach group $groups {
-        foreach name [lindex $group 2] {
+        set names [lindex $group 2]
+        foreach name $names {
             lassign [footprint $name] x1 y1 x2 y2
             set height [expr {max($height, $y2 - $y1)}]
+            set width [expr {$width + $x2 - $x1}]
         }
+        set width [expr {$width + ([llength $names] - 1) * $gap + 2 * $margin + $group_gap}]
     }
-    set margin [expr {$ring_gap + $ring_width}]
     set base [expr {$cursor - $margin - $height}]
 
-    set x 0
+    set x [expr {$centre eq "" ? 0 : $centre - $width / 2.0}]
     foreach group $groups {
         lassign $group tap net names
         set left [expr {$x + $margin}]
@@ -357,9 +363,9 @@ proc row {groups} {
         foreach name $names {
             place $name $x $base
             lassign [footprint $name] x1 y1 x2 y2
-            set x [expr {$x2 + $device_gap}]
+            set x [expr {$x2 + $gap}]
         }
-        set right [expr {$x - $device_gap}]
+        set right [expr {$x - $gap}]
         foreach name $names {wire $name}
         if {$tap ne "-"} {
             ring $tap $net [expr {$left - $ring_gap}] [expr {$base - $ring_gap}] \

@@ -299,51 +299,6 @@ proc landing {net x y} {
 }
 
 # ==============================================================================
-# Switch rows
-# ==============================================================================
-
-# As row in core.tcl, but centred under the array and with wider gaps, so
-# that spines find room between the devices and their tracks stay short.
-proc centred_row {groups centre} {
-    global cursor switch_gap ring_gap ring_width group_gap channel_gap
-    set ::risers {}
-    set margin [expr {$ring_gap + $ring_width}]
-
-    set height 0
-    set width [expr {-$group_gap}]
-    foreach group $groups {
-        set names [lindex $group 2]
-        foreach name $names {
-            lassign [footprint $name] x1 y1 x2 y2
-            set height [expr {max($height, $y2 - $y1)}]
-            set width [expr {$width + $x2 - $x1}]
-        }
-        set width [expr {$width + ([llength $names] - 1) * $switch_gap + 2 * $margin + $group_gap}]
-    }
-    set base [expr {$cursor - $margin - $height}]
-
-    set x [expr {$centre - $width / 2.0}]
-    foreach group $groups {
-        lassign $group tap net names
-        set left [expr {$x + $margin}]
-        set x $left
-        foreach name $names {
-            place $name $x $base
-            lassign [footprint $name] x1 y1 x2 y2
-            set x [expr {$x2 + $switch_gap}]
-        }
-        set right [expr {$x - $switch_gap}]
-        foreach name $names {wire $name}
-        if {$tap ne "-"} {
-            ring $tap $net [expr {$left - $ring_gap}] [expr {$base - $ring_gap}] \
-                [expr {$right + $ring_gap}] [expr {$base + $height + $ring_gap}]
-        }
-        set x [expr {$right + $margin + $group_gap}]
-    }
-    set cursor [channel [expr {$base - $margin - $channel_gap}]]
-}
-
-# ==============================================================================
 # Resonator units
 # ==============================================================================
 
@@ -454,7 +409,7 @@ proc int1_sc {} {
     set centre [cap_array $pattern $sides]
     small_row $resonator_p $resonator_n $centre
     foreach group $rows {
-        centred_row [list $group] $centre
+        row [list $group] $::switch_gap $centre
         foreach name [lindex $group 2] {bridge $name}
     }
 

@@ -324,6 +324,59 @@ C {lab_pin.sym} 620 4020 0 0 {name=l190 lab=P2}
 C {lab_pin.sym} 660 4050 0 1 {name=l191 lab=CMCTLN}
 C {lab_pin.sym} 660 4020 0 1 {name=l192 lab=VSS}
 T {as MCTLP} 600 4080 0 0 0.2 0.2 {}
+T {wire loads} 1000 2050 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 2200 0 0 {name=CWBOOSTN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1100 2170 0 1 {name=l193 lab=BOOSTN}
+C {lab_pin.sym} 1100 2230 0 1 {name=l194 lab=VSS}
+T {1 fF a terminal, 2 fF at least} 1060 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1540 2200 0 0 {name=CWBOOSTP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1540 2170 0 1 {name=l195 lab=BOOSTP}
+C {lab_pin.sym} 1540 2230 0 1 {name=l196 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 2460 0 0 {name=CWCMCTLN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1100 2430 0 1 {name=l197 lab=CMCTLN}
+C {lab_pin.sym} 1100 2490 0 1 {name=l198 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1540 2460 0 0 {name=CWCMCTLP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1540 2430 0 1 {name=l199 lab=CMCTLP}
+C {lab_pin.sym} 1540 2490 0 1 {name=l200 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 2720 0 0 {name=CWCMOUTN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 2690 0 1 {name=l201 lab=CMOUTN}
+C {lab_pin.sym} 1100 2750 0 1 {name=l202 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1540 2720 0 0 {name=CWCMOUTP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1540 2690 0 1 {name=l203 lab=CMOUTP}
+C {lab_pin.sym} 1540 2750 0 1 {name=l204 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 2980 0 0 {name=CWCTRL model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1100 2950 0 1 {name=l205 lab=CTRL}
+C {lab_pin.sym} 1100 3010 0 1 {name=l206 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1540 2980 0 0 {name=CWFOLDN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1540 2950 0 1 {name=l207 lab=FOLDN}
+C {lab_pin.sym} 1540 3010 0 1 {name=l208 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 3240 0 0 {name=CWFOLDP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 3210 0 1 {name=l209 lab=FOLDP}
+C {lab_pin.sym} 1100 3270 0 1 {name=l210 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1540 3240 0 0 {name=CWNFAST model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1540 3210 0 1 {name=l211 lab=NFAST}
+C {lab_pin.sym} 1540 3270 0 1 {name=l212 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 3500 0 0 {name=CWPCFAST model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 3470 0 1 {name=l213 lab=PCFAST}
+C {lab_pin.sym} 1100 3530 0 1 {name=l214 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1540 3500 0 0 {name=CWPFAST model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1540 3470 0 1 {name=l215 lab=PFAST}
+C {lab_pin.sym} 1540 3530 0 1 {name=l216 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 3760 0 0 {name=CWSHIFTN model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1100 3730 0 1 {name=l217 lab=SHIFTN}
+C {lab_pin.sym} 1100 3790 0 1 {name=l218 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1540 3760 0 0 {name=CWSHIFTP model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1540 3730 0 1 {name=l219 lab=SHIFTP}
+C {lab_pin.sym} 1540 3790 0 1 {name=l220 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 4020 0 0 {name=CWSRCN model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1100 3990 0 1 {name=l221 lab=SRCN}
+C {lab_pin.sym} 1100 4050 0 1 {name=l222 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1540 4020 0 0 {name=CWSRCP model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1540 3990 0 1 {name=l223 lab=SRCP}
+C {lab_pin.sym} 1540 4050 0 1 {name=l224 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 4280 0 0 {name=CWTAIL model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1100 4250 0 1 {name=l225 lab=TAIL}
+C {lab_pin.sym} 1100 4310 0 1 {name=l226 lab=VSS}
 T {The boosters hold each fold node near 0.24 V, one NMOS gate-source
 voltage below the level shift, so VBNC is not used here.} -400 100 0 0 0.3 0.3 {}
 T {The sink legs of the fast mode take VBN, not CTRL, so that switching
