@@ -67,3 +67,4 @@ clean:
 
 include layout/core.mk
 include benches/crossings.mk
+include benches/regress/regress.mk

@@ -320,6 +320,60 @@ ss, extracted). The output common mode was still rising when the reset
 ended after eight clocks, and the floating summing nodes followed it
 through Ci. The attempts are recorded in section 2.2.
 
+1.23 CPU time of the whole-modulator runs
+-----------------------------------------
+
+A fast run at 0% input of 48 clocks at tt (schematic, ngspice alone,
+rusage) was repeated at step limits of 2, 4 and 8 ns and relative
+tolerances of 1e-4 and 1e-3, and with one option changed at a time. The
+CPU time and the time points per clock are given in the following table.
+The machine ran other simulations at the same time, so the times compare
+with each other only.
+
+============  ======  =======  ==========  ==========  ===========================
+Mode          Limit   reltol   CPU/clock   Points      Result
+============  ======  =======  ==========  ==========  ===========================
+fast          2 ns    1e-4     8.74 s      600 + 223   through, reference bits
+fast          4 ns    1e-4     8.49 s      555 + 223   through, same bits
+fast          8 ns    1e-4     8.11 s      536 + 224   through, same bits
+fast          2 ns    1e-3     4.52 s      299 + 84    through, same bits
+fast          8 ns    1e-3     4.10 s      229 + 84    through, same bits
+fast          2 ns    1e-4     7.73 s      439 + 146   trtol = 20, same bits
+fast          2 ns    1e-4     9.13 s      452 + 149   trapezoidal, same bits
+fast          2 ns    1e-4     6.04 s      318 + 92    chgtol = 1e-13, stopped at 8.5 us
+quiet         2 ns    1e-4     14.92 s     887 + 226   through, reference bits
+quiet         4 ns    1e-4     9.76 s      700 + 229   through, same bits
+quiet         8 ns    1e-4     9.22 s      609 + 230   through, same bits
+quiet         2 ns    1e-3     9.38 s      687 + 81    stopped at 4.52 us
+quiet         2 ns    1e-4     9.51 s      726 + 141   trtol = 20, same bits
+============  ======  =======  ==========  ==========  ===========================
+
+Points are accepted plus rejected time points per clock. The step limit
+accounts for little of a fast clock, whose points gather at the clock
+edges; in a quiet clock the 2 ns limit alone sets about 390 points. A
+tolerance of 1e-3 halves the cost but stopped a quiet run with a time
+step too small, so every deck keeps 1e-4 and the 2 ns limit that has run
+through in the fast mode. In the quiet mode a 4 ns limit saves 35% and
+8 ns 38%, and both ran through the 48 clocks with the same bits. The
+quiet-mode decks (agree_quiet, the quiet runs of modulator_tt, startup)
+now take 4 ns, below the 5 ns run that passed before section 1.11 was
+written, and the runs that stopped at 20 ns stay in ``make regress``,
+which were not run to their end in this work.
+
+With choppers and reset the schematic runs grew dearer as well: the agree
+runs of a whole CI run on a clean clone had run for more than 50 minutes,
+eight side by side, when this was written. mode_switch, which has no row
+yet, is left out of CI, and the long benches get 90 to 150 minutes.
+
+With ota1 and int1_sc extracted, the whole modulator holds 770 MOS devices
+instead of 562, because every finger of a drawn device is a device of its
+own, and the six agree runs of a whole CI run ended at their 60-minute
+limit without a result, on a machine that ran other simulations. The whole-modulator benches
+therefore take the schematics of ota1 and int1_sc, with their estimated
+wire loads, and signoff/core.toml judges the drawn cells on their
+extraction (ota1_gain, ota1_loop, int1_caps). The extracted int1_settle
+figures of section 2.2 come from `signoff sim` runs.
+
 2 Attempts at missed limits
 ===========================
 

@@ -158,7 +158,8 @@ signoff/pending.
 
 The findings on the first circuit and on its repairs are listed in the
 following table, serious ones first. Figures marked extracted come from
-runs in which ota1 and int1_sc are simulated from their drawn layout.
+runs in which ota1 and int1_sc are simulated from their drawn layout, the
+others from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -201,18 +202,21 @@ runs in which ota1 and int1_sc are simulated from their drawn layout.
      - One CI run took 47 min against the 30-minute aim.
      - serious
      - Time points per clock measured against step limit and tolerance
-       (design notes, section 1.21); startup cut from 193 to 33 clocks,
-       int1_settle to the clocks it judges, power to 29 clocks.
-     - README section 6 gives the CPU time of each bench and the wall time
-       of the whole run.
+       (design notes, section 1.23); startup cut from 193 to 33 clocks,
+       int1_settle to the clocks it judges, power to 29 clocks, a 4 ns
+       limit in the quiet mode, clkgen_phases at a 500 ps limit.
+     - README section 6 gives the CPU time of each bench. The 25-minute aim
+       is not met, and no whole CI run of this state finished in the time
+       available.
    * - C5
      - Power-up at ss: the summing nodes take 40 fast clocks to reach VCMI.
      - serious
      - RST_N low shorts each OTA's outputs and ties its summing nodes to
        VCMI; clkgen releases it on a phase boundary.
      - Project row startup_sum, at most 20 mV at every p1 end after the
-       reset, at every corner: 11.2 mV at tt (schematic). int1_settle now
-       judges the fourth and fifth clocks after the release.
+       reset, at every corner: 11.2, 11.3 and 15.0 mV at tt, ss and ff
+       (schematic, ``signoff sim`` of startup). int1_settle now judges the
+       fourth and fifth clocks after the release.
    * - C6
      - VCMI took 15.8 µs after a quiet-to-fast change, and each line was
        judged against its own final mean.
@@ -220,7 +224,11 @@ runs in which ota1 and int1_sc are simulated from their drawn layout.
      - The static bias lines are judged against a bias bank held in the
        fast mode; VCMI and both output common modes, as four-clock means,
        against their settled mean, failing if that still drifts.
-     - Project row mode_switch_settle, at most 9 µs at every corner.
+     - mode_switch prints the settling time of every line. At tt it gave
+       4.7 µs for VCMI, 0.58 µs for VBN and VBP and 1.37 µs for the output
+       common mode of int1 (schematic, before the four-clock means). The
+       project row and the runs at ss and ff are still open, and
+       signoff/pending lists them (mode-switch-row).
    * - C7
      - noise_quiet was 19.82 µVrms at ff against 20, with the input pair at
        29 to 35% of the integrating-phase white noise.
@@ -228,8 +236,9 @@ runs in which ota1 and int1_sc are simulated from their drawn layout.
      - Input chopper 20/0.3 µm and DAC switches 8/0.13 µm; the integrating
        phase integrated from fs/(2 π²), where gate-current shot noise no
        longer counts as a random walk (design notes, sections 1.15 and 1.16).
-     - noise_quiet 17.81 µVrms at ff (extracted). The input pair gives 30%,
-       not the 55% aimed for; signoff/pending lists it.
+     - noise_quiet 17.66 µVrms at ff (schematic) and 17.81 µVrms with ota1
+       and int1_sc extracted (``signoff sim``). The input pair gives 30%, not
+       the 55% aimed for; signoff/pending lists it.
    * - C8
      - The xschem sheets were written by a schematic writer.
      - minor
@@ -246,14 +255,18 @@ runs in which ota1 and int1_sc are simulated from their drawn layout.
      - serious
      - RST_N must stay low for at least 8 running clocks; every bench
        follows that, and the release falls at the end of a p2.
-     - startup_sum (C5); startup 5 clocks at tt against 16 (schematic).
+     - startup_sum (C5); startup 5, 5 and 7 clocks at tt, ss and ff
+       against 16 (schematic). In the fast mode at ss eight clocks are too
+       few: the output common mode still rises after the release
+       (design notes, sections 1.22 and 2.2).
    * - D2
      - The input chopper's resistance is input noise.
      - serious
      - Input chopper 20/0.3 µm NMOS at VCMI (95 Ω at ff); output chopper
        transmission gates 48/0.3 µm.
      - noise bench and ota1_loop with both choppers in place at every
-       corner: ota_pm_fast_p1 69.5 deg at ss (extracted).
+       corner. On the extraction ota1_loop gives 69.5 deg in p1 (fast, ss)
+       against 60 (``signoff run signoff/core.toml``).
    * - D3
      - The flicker formula was a continuous-time chopper's.
      - serious
@@ -264,7 +277,8 @@ runs in which ota1 and int1_sc are simulated from their drawn layout.
      - A step limit scaled to the clock period neither saves time nor avoids
        the stops.
      - serious
-     - An absolute 2 ns limit is kept; tolerances and limits were measured
-       on a 48-clock fast run at 0% (design notes, section 1.21).
+     - Absolute limits of 2 ns (fast) and 4 ns (quiet); tolerances and
+       limits were measured on 48-clock runs at 0% (design notes, section
+       1.23).
      - Regression runs of the stopped cases (``make regress``).
 

@@ -9,12 +9,12 @@
 set root   [pwd]
 set folder $env(SIGNOFF_DIR)
 
-# mode level fast clock stop
+# mode level fast clock stop step
 set cases {
-    {quiet 0   0 1.28e6 158.2u}
-    {quiet m50 0 1.28e6 158.2u}
-    {fast  0   1 5.12e6 40.4u}
-    {fast  m50 1 5.12e6 40.4u}
+    {quiet 0   0 1.28e6 158.2u 4n}
+    {quiet m50 0 1.28e6 158.2u 4n}
+    {fast  0   1 5.12e6 40.4u  2n}
+    {fast  m50 1 5.12e6 40.4u  2n}
 }
 array set inputs {0 0 m50 -0.3}
 
@@ -24,7 +24,7 @@ array set inputs {0 0 m50 -0.3}
 
 set runs {}
 foreach case $cases {
-    lassign $case mode level fast clock stop
+    lassign $case mode level fast clock stop step
     set name dclevel_${mode}_${level}
     set deck [open $folder/$name.sp w]
     puts $deck "* $name"
@@ -32,7 +32,7 @@ foreach case $cases {
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $root/benches/rig.spice"
     puts $deck "xrig clk bit vdda rig fast=$fast fclk=$clock vin=$inputs($level)"
-    puts $deck ".tran 20n $stop 0 2n uic"
+    puts $deck ".tran 20n $stop 0 $step uic"
     puts $deck ".save v(clk) v(bit)"
     puts $deck ".control"
     puts $deck "run"

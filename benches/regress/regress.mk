@@ -36,7 +36,7 @@ build/regress/cells.spice: $(REGRESS_CELLS:%=build/netlist/%.spice)
 	         pins && /^\*\+/{sub(/^\*/, ""); print; next} {pins = 0}' $$file; \
 	    echo ".include ../netlist/$$(basename $$file)"; \
 	    echo ".ends"; \
-	done > $@
+	done > $@.new && mv $@.new $@
 
 # One run of deck $(1) with step limit $(2)
 define regress_run

@@ -1,8 +1,6 @@
 # speedswitch-modulator
 
-speedswitch-modulator is the general-purpose ADC of a microcontroller on IHP SG13G2 at 1.2 V. It is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator in a feedback (Boser-Wooley) loop with a resonator, followed by a sinc3 decimator. The MODE pin selects the quiet mode (fs 1.28 MHz, OSR 128, 5 kHz band, 40 kS/s) or the fast mode (fs 5.12 MHz, OSR 64, 40 kHz band, 320 kS/s). Full scale is ±0.6 V differential about VCM, set by the bench reference. Every device is sg13_lv and every capacitor cap_cmim.
-
-## 1 Design
+speedswitch-modulator is the general-purpose ADC of a microcontroller on IHP SG13G2 at 1.2 V. It is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator in a feedback (Boser-Wooley) loop with a resonator, followed by a sinc3 decimator. The MODE pin selects the quiet mode (fs 1.28 MHz, OSR 128, 5 kHz band, 40 kS/s) or the fast mode (fs 5.12 MHz, OSR 64, 40 kHz band, 320 kS/s). Full scale is ±0.6 V differential about VCM, set by the bench reference. Every device is sg13_lv and every capacitor cap_cmim. The first OTA is chopped at fs/2, and the first integrator (ota1 and int1_sc) is drawn.
 
 ```
           VREFP VREFN            VCM   IBIAS  MODE
@@ -13,9 +11,45 @@ VINN --+   | sc+ota1 |     | sc+ota2 |----+  +----------+
            +----^----+     +----^----+    |
                 |  y (DAC)  -g x2 |  y    v
                 +-----------------+--[comparator]--> BIT --> [sinc3] --> DATA, VALID
-CLK --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE
-RST_N --> presets the SR latch to BIT = 1 (and clears the decimator)
+CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CH, RST, ARM
 ```
+
+## 1 Results
+
+The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run: `signoff sim` of one bench at one corner, or `signoff run signoff/core.toml` for the drawn core, and says whether it is from the schematic or from the extraction of ota1 and int1_sc. The whole CI run of this state of the design had not finished when these figures were written, so none of them comes from it. The stopped whole run is an earlier run of .ci/run on a clean clone in which every bench simulated ota1 and int1_sc from their extraction; it was stopped after its agree runs had ended at their 60-minute limit without a result.
+
+The block rows are given in the following table.
+
+| Row | Limit | Worst | Where | Source and run |
+|---|---|---|---|---|
+| noise_quiet (.noise estimate) | at most 20 µVrms | 17.66 | ff | schematic, `signoff sim` of noise; 17.81 extracted |
+| flicker_quiet (.noise estimate, chopped) | at most 5 µVrms | 1.54 | ff | schematic, `signoff sim` of noise; 1.50 extracted |
+| ota_gain_fast / quiet | at least 55 dB | 67.54 / 71.03 | ss | extracted, `signoff run signoff/core.toml` (fast) and the stopped whole run (quiet) |
+| ota_pm_fast / quiet (p2) | at least 60 deg | 82.9 / 82.8 | ff | extracted, `signoff run signoff/core.toml` |
+| ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 69.5 / 73.9 | ss | extracted, `signoff run signoff/core.toml` |
+| cm_pm_ota1 | at least 45 deg | 76.3 | ss | extracted, `signoff run signoff/core.toml` |
+| settle_fast | at most 80 ns | 89.1 (missed) | ss | extracted, `signoff sim` of int1_settle; 71.0 at tt in the stopped whole run; listed in signoff/pending |
+| settle_quiet | at most 320 ns | 193.8 | tt | extracted, the stopped whole run; 192.3 at ss (`signoff sim` of int1_settle) |
+| comparator_offset (20 samples) | at most 20 mV | 10.25 | ff | schematic, `signoff sim` of comparator_offset |
+| ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00033 | ss | schematic, `signoff sim` of ota1_offset; raw offset 2.86 mV |
+| clock_gap / clock_gap_max | 1 to 3 ns | 1.646 / 2.213 | ff / ss | schematic, `signoff sim` of clkgen_phases |
+| clock_lead / clock_lead_max | 0.5 to 1 ns | 0.638 / 0.846 | ff / ss | schematic, `signoff sim` of clkgen_phases |
+| clock_chop | at least 0 ns | 0.641 | ff | schematic, `signoff sim` of clkgen_phases |
+| int1_cs_ci_ratio | at most 1% | 0.143 | ff | extracted, `signoff run signoff/core.toml` |
+
+The drawn core passes the kit's DRC and netgen LVS (`signoff run signoff/core.toml`, SIGNOFF PASS). ota1 takes 17,221 µm² and int1_sc 42,415 µm². The extracted resonator units are 2.1 to 2.5 times their drawn value, which signoff/pending lists.
+
+The whole-circuit rows are given in the following table.
+
+| Row | Limit | Figure | Source and run |
+|---|---|---|---|
+| startup | at most 16 clocks | 7 at ff (5 at tt and ss) | schematic, `signoff sim` of startup |
+| startup_sum | at most 20 mV | 15.0 at ff (11.2 at tt, 11.3 at ss) | schematic, `signoff sim` of startup |
+| modulator_fast, modulator_quiet, modulator_tt, power_fast, power_quiet | | not measured on this state of the design | |
+
+A whole fast-mode run at +50% input of 64 clocks after the reset gave a ones density of exactly 0.75 at tt (schematic, a scratch `signoff sim` deck), as the loop requires.
+
+## 2 Design
 
 The loop is
 
@@ -25,9 +59,11 @@ The loop is
 
 with a1 = b1 = 0.2, a2 = 0.4, b2 = 0.16 and g = 0.0005 (quiet) or 0.002 (fast). Both integrators are delaying and bottom-plate sampled. They sample in p1 and integrate in p2. The comparator fires at the start of p1, and its SR latch holds y through p2, where the DAC switches use it. The first integrator shares Cs (1 pF a side) between the input and the DAC, so the DC gain is VIN / VREF whatever Cs / Ci is. MODE switches in three more equal legs of every OTA current source, so each device keeps its current density in both modes, and it switches in three more resonator units.
 
-The first OTA was sized from the nonideal integrator model of Davis and Fischer, "Behavioral modeling of delta-sigma modulators" (section 3), written as real-number SystemVerilog in model/ and swept over GBW and slew rate by `make sweep` (section 4).
+ota1 is chopped at fs/2. One chopper sits between the summing nodes and the OTA inputs, the other between the OTA outputs and the integrator outputs, and both turn over on the rising edge of P2B, after every p2 switch has opened. Its offset and flicker then alternate in sign from clock to clock and land at fs/2, a triple zero of the sinc3 in both modes.
 
-## 2 Ports
+The first OTA was sized from the nonideal integrator model of Davis and Fischer, "Behavioral modeling of delta-sigma modulators" (section 3), written as real-number SystemVerilog in model/ and swept over GBW and slew rate by `make sweep` (section 5).
+
+## 3 Ports and operation
 
 The ports of the modulator are listed in the following table.
 
@@ -39,34 +75,36 @@ The ports of the modulator are listed in the following table.
 | IBIAS | in | analog | 5 µA bench current into the bias bank |
 | CLK | in | VDDD | sample clock, 1.28 or 5.12 MHz, 50% duty |
 | MODE | in | VDDD | 0 quiet, 1 fast |
-| RST_N | in | VDDD | reset, active low, presets BIT = 1 |
+| RST_N | in | VDDD | reset, active low |
 | BIT | out | VDDD | bitstream, 1 for +VREF |
 | DATA[15:0], VALID | out | VDDD | decimator word and its strobe (not built yet) |
 | VDDA, VDDD, VSS | supply | | 1.08 to 1.32 V, VDDD equal to VDDA |
 
+RST_N must be held low for at least 8 CLK periods with CLK running, after the supplies and IBIAS are up. While it is low, each OTA's outputs are shorted together, its summing nodes are tied to VCMI, the chopper is held in its straight state, and BIT reads 1. The switched-capacitor CMFB of both OTAs works only while CLK runs, which is why CLK must run through the reset. clkgen takes RST_N on the rising edge of P2B, so the integrators are released at the start of a p1, and it frees the comparator's latch one clock later, so that the first decision does not fall on x2 = 0. CLK must keep running whenever the IP is enabled, and MODE changes together with the CLK rate.
+
 DATA is a two's-complement word in which ±0.6 V reads as ±32768 in both modes. The quiet-mode sinc3 sum (gain 32^3) is used as it is, the fast-mode sum (gain 16^3) is shifted left by three bits, and both are clipped to +32767, so a positive full-scale input never wraps to a negative code. The decimator keeps a 17-bit state on ±1 bits.
 
-## 3 Blocks
+## 4 Blocks
 
-Every leaf cell is an xschem schematic in xschem/, and the levels above are SPICE subcircuits in spice/. The blocks are listed in the following table.
+Every leaf cell is an xschem schematic in xschem/, kept by hand with the reason for each size beside its device, and the levels above are SPICE subcircuits in spice/. The blocks are listed in the following table.
 
 | Cell | File | Contents |
 |---|---|---|
-| ota1 | xschem/ota1.sch | folded cascode, PMOS input pair, boosted NMOS cascodes, switched-capacitor CMFB, MODE legs |
+| ota1 | xschem/ota1.sch | folded cascode, PMOS input pair, boosted NMOS cascodes, switched-capacitor CMFB, MODE legs; drawn |
 | ota2 | xschem/ota2.sch | ota1's topology at one third of the current |
-| int1_sc | xschem/int1_sc.sch | Cs 1 pF, Ci 5 pF (five 1 pF units), four 2.5 fF resonator units a side, switches (transmission gates, but single DAC devices) |
-| int2_sc | xschem/int2_sc.sch | Cs2a 0.2 pF, Cs2b 0.08 pF, Ci2 0.5 pF a side, switches (as in int1_sc) |
-| comparator | xschem/comparator.sch | StrongARM latch on VDDA, NAND SR latch on VDDD with the RST_N preset |
-| clkgen | xschem/clkgen.sch | non-overlapping phases with early phases, DAC and MODE gating, drivers |
+| int1_sc | xschem/int1_sc.sch | Cs 1 pF, Ci 5 pF (five 1 pF units), four 2.5 fF resonator units a side, switches, both choppers of ota1, reset switches; drawn |
+| int2_sc | xschem/int2_sc.sch | Cs2a 0.2 pF, Cs2b 0.08 pF, Ci2 0.5 pF a side, switches, reset switches |
+| comparator | xschem/comparator.sch | StrongARM latch on VDDA, NAND SR latch on VDDD with the preset |
+| clkgen | xschem/clkgen.sch | non-overlapping phases with early phases, DAC and MODE gating, reset and chopper flip-flops, drivers |
 | bias | xschem/bias.sch | wide-swing cascoded mirror bank from IBIAS, VCMI |
 | int1, int2 | spice/int1.spice, spice/int2.spice | each OTA with its capacitor network |
 | modulator | spice/modulator.spice | the whole analog circuit |
 
-The schematics are written by the drafting scripts in scripts/schematics/ from their size tables, and each says so. Their netlists are made by `make netlist` into build/netlist/.
+The schematic netlists are made by `make netlist` into build/netlist/. Cells that are not drawn carry junction areas and estimated wire loads: the kit's MOS model computes the source and drain areas of a pre-layout device from its width and finger count, and cap_cpara devices (model cparasitic) load every internal net with 1 fF a device terminal and at least 2 fF. Nets between cells get their loads in the SPICE levels.
 
-Schematic netlists carry junction areas and estimated wire loads. The kit's MOS model computes the source and drain areas and perimeters of a pre-layout device from its width and finger count when none are given, so the schematics give none. Wire loads are cap_cpara devices (model cparasitic, which follows the capacitor corner) on every internal net of a cell, estimated as 1 fF for each device terminal on the net and at least 2 fF, with 5 to 10 fF on the bottom plates of the 1 pF capacitors. Nets between cells get their loads in the SPICE levels: 15 to 20 fF on summing nodes, integrator outputs and phases, and 10 fF on bias lines.
+ota1 and int1_sc are drawn by layout/core.tcl and layout/int1_sc.tcl in Magic. The input pair is one interdigitated device with dummies at both ends, matched pairs sit side by side in the same orientation, and Cs and Ci of both sides form one common-centroid array of twelve 1 pF units inside a ring of dummies. `make core` draws them and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows on the extraction), and signoff simulates both cells from their extraction in every bench of signoff/modulator.toml. layout/core.png shows the two cells.
 
-## 4 Sizing of the first OTA
+## 5 Sizing of the first OTA
 
 The loop model applies the nonideal integrator of the reference on behavioural modelling to both integrators: the input gain G0 = A0 / (A0 + 1 + α) and the leak P0 = (A0 + 1) / (A0 + 1 + α), then linear settling, slewing followed by linear settling, or slewing alone in the half period, then the clip at the saturation level. `make sweep` runs it over the GBW and slew rate of ota1 with A0 = 60 dB, a saturation level of ±0.4 V and 14 µVrms (quiet) or 20 µVrms (fast) of input noise, at -6 dBFS, and averages four seeds of 2^16 clocks for each point. It takes the least GBW and slew rate at which that point and every faster one stay within 0.5 dB of ideal settling. The result is given in the following table (model, `make sweep`).
 
@@ -75,68 +113,32 @@ The loop model applies the nonideal integrator of the reference on behavioural m
 | Quiet | 83.25 dB | 1.25 MHz | 2.5 V/µs | 83.02 dB | 159 ns |
 | Fast | 72.94 dB | 5 MHz | 5 V/µs | 72.93 dB | 40 ns |
 
-Slewing sets the limit. Incomplete linear settling only scales a1, b1 and g together, and the one-bit loop does not mind that, so SNDR tolerates a long time constant. The settling rows of the specification (0.1% of a full-scale step within 320 ns quiet and 80 ns fast) need about 46 ns and 11 ns, and they size ota1. ota1 has a p2 loop crossover of 28.5 MHz quiet and 74.8 MHz fast at tt (schematic, ota1_loop), and its branch currents slew about 18 and 74 V/µs (schematic, scratch transient at tt), so the sweep's minimum is met more than ten times over.
-
-The ideal loop gives 87.7 to 88.8 dB SQNR in the quiet mode and 73.4 to 73.8 dB in the fast mode at -6 dBFS (model, `make sweep`, tones at 0.15 to 0.75 of the band edge), with peaks of 0.33 V on x1 and 0.20 V on x2.
-
-## 5 Results
-
-The figures below come from one whole run of .ci/run on a clean clone with an empty HOME (`signoff run`, 47 minutes of wall time), which ended SIGNOFF OPEN: every row that failed is listed in signoff/pending. Every figure is from the schematic, as no block is drawn yet, and each is the worst of tt, ss and ff unless a corner is named.
-
-The block rows are given in the following table.
-
-| Row | Bench figure | Limit | Worst | Where |
-|---|---|---|---|---|
-| noise_quiet | noise.vin_quiet_uvrms (.noise estimate) | at most 20 µVrms | 19.82 | ff (15.10 tt, 12.24 ss) |
-| ota_gain_fast / quiet | ota1_gain | at least 55 dB | 67.5 / 71.0 | ss |
-| ota_pm_fast / quiet (p2) | ota1_loop | at least 60 deg | 84.6 / 82.8 | ff |
-| ota_pm_fast_p1 / quiet_p1 | ota1_loop (project rows) | at least 60 deg | 68.0 / 70.9 | ss |
-| ota2_pm_fast / quiet (p2) | ota2_loop | at least 60 deg | 86.8 / 78.5 | ff |
-| ota2_pm_fast_p1 / quiet_p1 | ota2_loop (project rows) | at least 60 deg | 78.3 / 73.5 | ss |
-| cm_pm_ota1 / ota2 | ota1_loop, ota2_loop | at least 45 deg | 77.2 / 70.0 | tt |
-| settle_fast | int1_settle | at most 80 ns | 58.2 | ff (53.7 tt, 48.2 ss) |
-| settle_quiet | int1_settle | at most 320 ns | 115.5 | ss (88.6 tt, 94.2 ff) |
-| comparator_delay | comparator_decide (project row) | at most 5 ns | 1.40 | ss |
-| clock_gap / clock_gap_max | clkgen_phases (project rows) | 1 to 3 ns | 1.64 / 2.21 | ff / ss |
-| clock_lead / clock_lead_max | clkgen_phases (project rows) | 0.5 to 1 ns | 0.64 / 0.85 | ff / ss |
-| power_fast / quiet | power | at most 0.6 / 0.2 mW | 0.433 / 0.140 | tt |
-
-The whole-circuit rows are given in the following table. Every run gave 193 valid decisions.
-
-| Row | Bench figure | Limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| modulator_fast | agree_fast.error_pct at +50% | at most 2% FS | 0.039 | 0.020 | 0.050 |
-| modulator_quiet | agree_quiet.error_pct at +50% | at most 2% FS | 0.0013 | 0.012 | 0.013 |
-| startup | startup.clocks | at most 16 | 5 | 5 | 7 |
-| modulator_tt | modulator_tt.error_pct at 0 and -50%, both modes | at most 2% FS | 0.052 | | |
-
-int1_settle judges the fast mode at clocks 44 and 45, about 9 µs after the supply ramp. At ss and -40 C, VCMI and the summing nodes of int1 take about 8 µs to reach their operating point after power-up (the int1_settle deck at ss run alone in ngspice to 10 µs and read clock by clock, schematic). Judged earlier at clock 12, the same circuit took 89 ns (`signoff sim` of int1_settle at ss, schematic; design notes, section 1.13). That start-up time lies inside the VALID hold-off after reset (3 words, 192 fast clocks).
-
-At tt the noise bench puts 7.5 µVrms in the sampling phase and the rest in the integrating phase. There the input pair, the folding sinks and the PMOS sources give 35, 17 and 18% of the white noise. The plan expected about 14 µVrms. The bench gives 15.1, because the OTA's noise factor is nearer 4 than 3 with the boosters. The in-band flicker is 45 µVrms at tt against 5 in the plan, and signoff/pending lists it. That record depends on the node shunt of the noise deck below 1 kHz (38 µVrms with 1 TOhm, design notes, section 1.14). mode_switch has no row. At tt it gives 1.4 and 1.2 µs for the output common modes of int1 and int2 to settle within 2 mV after a change from quiet to fast, and 15.8 µs for the bias lines (`signoff sim` of mode_switch, schematic).
+Slewing sets the limit. Incomplete linear settling only scales a1, b1 and g together, and the one-bit loop does not mind that, so SNDR tolerates a long time constant. The settling rows of the specification (0.1% of a full-scale step within 320 ns quiet and 80 ns fast) size ota1.
 
 ## 6 Running
 
 The project needs the `signoff` command, which judges what the project builds: it runs every bench at the corners of the locked limits and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The main job and the tests are run as follows.
+On a fresh machine the main job and the tests are run as follows. Each command builds the netlists, the layout and its own Python environment (build/venv) as it needs them.
 
-    make netlist model && signoff run signoff/modulator.toml
+    make modulator CORNER=ss MODE=fast
     make test
 
-.ci/run installs the packages, builds the netlists and the model, runs `make test` and then `signoff run signoff/modulator.toml`, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`, and `make modulator CORNER=ss MODE=fast` prints the DC level of the whole modulator at +50% input.
+`make modulator` prints the DC level of the whole modulator at +50% input. .ci/run installs the Debian packages, runs `make test` and then `signoff run` on signoff/core.toml and signoff/modulator.toml, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`. Outside CI, `make crossings` runs each block's shortest bench at the crossed corners, and `make regress` reruns the transients that once stopped on a time step too small.
 
-One whole run took 47 minutes of wall time on 8 cores. The CPU time of each bench for one corner was measured in `signoff sim` runs on the same machine with other runs going, and is given in the following table. The whole-modulator benches were measured before their time step was limited to 2 ns, except modulator_tt, which was measured after.
+The CPU time of the benches was measured in `signoff sim` runs on a machine that ran other simulations at the same time, so it is high by up to a factor of 1.5. It is given in the following table for one corner.
 
-| Bench | Corners | CPU time each |
+| Bench | Runs | CPU time each |
 |---|---|---|
-| ota1_gain, ota1_loop, ota2_loop, noise | 3 | under 1 min |
-| comparator_decide, clkgen_phases | 3 | 1 to 3 min |
-| int1_settle | 3 | 15 min |
-| power | 1 | 17 min |
-| agree_fast | 3 | 10 to 17 min |
-| agree_quiet, startup | 3 | 15 min |
-| modulator_tt | 1 | 19 min (fast) and 22 min (quiet) for each of its four runs, side by side |
+| ota1_gain, ota1_loop, ota2_loop, noise, ota1_offset, comparator_offset | 3 corners, the offsets 20 samples each | under 1 min; offsets 6 s a sample |
+| clkgen_phases | 3 | about 2 min (8.7 min with the former 50 ps step limit) |
+| int1_settle | 3 | 18 min (schematic), 28 min (extracted) |
+| startup | 3 | 15 min |
+| agree_fast, agree_quiet, modulator_tt (4 runs), power | 3, 3, 1, 1 | 9 to 15 s a clock (schematic), about half as much again extracted; 200 clocks a DC level |
+| mode_switch (outside CI) | 3 | about 25 min |
+
+A whole CI run took 47 minutes before this work. No whole CI run of this state of the design finished in the time available, so its wall time is not known. In a run on a clean clone the six agree runs, eight side by side with int1_settle, had taken more than 50 minutes when this was written. The 25-minute aim is therefore not met. Design notes, section 1.23, give the CPU time a clock against step limit and tolerance. The quiet-mode decks now limit the step to 4 ns, which saved 35% in a 48-clock run, mode_switch is left out of CI until it has a row, and the long benches may take 90 to 150 minutes.
 
 ## 7 Open items
 
-signoff/pending lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the calibrated model and its rows (sndr_model, dc_model and the agreement figures), the decimator and its flow, the drawn first-integrator core, and the four planted faults.
+signoff/pending lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the calibrated model and its rows (sndr_model, dc_model and the agreement figures), the decimator and its flow, and the planted model and logic faults.
