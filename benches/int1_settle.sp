@@ -48,7 +48,7 @@ xcmp  X2P X2N STROBE ARM bit bitb vdda vddd 0 comparator
 xf x1pf x1nf p2f steprig fast=1 fclk=5.12e6
 xq x1pq x1nq p2q steprig fast=0 fclk=1.28e6 nclk=16
 
-.tran 1n 11.7u uic
+.tran 1n 11.7u 0 2n uic
 .save v(x1pf) v(x1nf) v(p2f) v(x1pq) v(x1nq) v(p2q)
 
 * Settling runs from the rising edge of p2 to the last entry into a band of

@@ -363,7 +363,8 @@ which were not run to their end in this work.
 With choppers and reset the schematic runs grew dearer as well: the agree
 runs of a whole CI run on a clean clone had run for more than 50 minutes,
 eight side by side, when this was written. mode_switch, which has no row
-yet, is left out of CI, and the long benches get 90 to 150 minutes.
+yet, is left out of CI, int1_settle takes a 2 ns limit instead of 1 ns,
+and the long benches get 90 to 200 minutes.
 
 With ota1 and int1_sc extracted, the whole modulator holds 770 MOS devices
 instead of 562, because every finger of a drawn device is a device of its
