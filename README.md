@@ -132,7 +132,7 @@ The CPU time of the benches was measured in `signoff sim` runs on a machine that
 |---|---|---|
 | ota1_gain, ota1_loop, ota2_loop, noise, ota1_offset, comparator_offset | 3 corners, the offsets 20 samples each | under 1 min; offsets 6 s a sample |
 | clkgen_phases | 3 | about 2 min (8.7 min with the former 50 ps step limit) |
-| int1_settle | 3 | 18 min (schematic), 28 min (extracted) |
+| int1_settle | 3 | 40 to 48 min (schematic, 1 ns limit, eight runs side by side), 28 min (extracted, ss) |
 | startup | 3 | 15 min |
 | agree_fast, agree_quiet, modulator_tt (4 runs), power | 3, 3, 1, 1 | 9 to 15 s a clock (schematic), about half as much again extracted; 200 clocks a DC level |
 | mode_switch (outside CI) | 3 | about 25 min |
