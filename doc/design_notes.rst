@@ -348,17 +348,30 @@ quiet         2 ns    1e-3     9.38 s      687 + 81    stopped at 4.52 us
 quiet         2 ns    1e-4     9.51 s      726 + 141   trtol = 20, same bits
 ============  ======  =======  ==========  ==========  ===========================
 
-Points are accepted plus rejected time points per clock. The step limit
-accounts for little of a fast clock, whose points gather at the clock
-edges; in a quiet clock the 2 ns limit alone sets about 390 points. A
-tolerance of 1e-3 halves the cost but stopped a quiet run with a time
-step too small, so every deck keeps 1e-4 and the 2 ns limit that has run
-through in the fast mode. In the quiet mode a 4 ns limit saves 35% and
-8 ns 38%, and both ran through the 48 clocks with the same bits. The
+Points are accepted plus rejected time points per clock. The runs took
+place under different loads, so the CPU times compare poorly: the
+reference fast run and its copy with gmin = 1e-10 made the same 137874
+Newton iterations in 419 and 587 s. Device evaluation takes 90% of a run,
+so the iterations are the measure. A fast clock at tt takes 2870 of them,
+a quiet clock 3440. About 450 points of every clock, in either mode, fall
+within 4 ns of the two clock edges at a median step of 13 ps and take 86%
+of the iterations of a fast clock. There the node with the largest error
+estimate lay in clkgen in 63% of the steps, in the switches and plates of
+the two integrators in 20% and in the comparator in 11%. The 2 ns limit
+adds 80 points to a fast clock and 370 to a quiet one, so a 4 ns quiet
+limit saves 11% of the iterations and 8 ns 16%, with the same bits.
+
+A tolerance of 1e-3 halves the iterations, and chgtol = 1e-13 cuts them by
+42%, but both let the step grow to 230 to 400 ps across the non-overlap
+gap, and a quiet run at 1e-3 stopped at 4.52 us and a fast run with
+chgtol = 1e-13 at 8.52 us, each 2.6 to 2.8 ns after a rising edge, on the
+first point after such a step had carried the first early-phase inverter
+of clkgen into its switching. Every deck therefore keeps 1e-4. The
 quiet-mode decks (agree_quiet, the quiet runs of modulator_tt, startup)
-now take 4 ns, below the 5 ns run that passed before section 1.11 was
-written, and the runs that stopped at 20 ns stay in ``make regress``,
-which were not run to their end in this work.
+take a 4 ns limit, below the 5 ns run that passed before section 1.11 was
+written. The runs that stopped at 20 ns are kept in ``make regress``. On
+the chopped circuit the fast ones ran through at 20 ns and at 2 ns, and
+the quiet and start-up cases were not run to their stop time.
 
 With choppers and reset the schematic runs grew dearer as well: the agree
 runs of a whole CI run on a clean clone had run for more than 50 minutes,

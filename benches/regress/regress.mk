@@ -6,9 +6,9 @@
 # default goal is saved here and put back at the end.
 regress_saved_goal := $(.DEFAULT_GOAL)
 
-# Step limits, one hundredth of the clock period of each mode
+# Step limits of the whole-modulator decks in each mode
 REGRESS_FAST_TMAX  ?= 2n
-REGRESS_QUIET_TMAX ?= 8n
+REGRESS_QUIET_TMAX ?= 4n
 
 REGRESS_NAMES := $(basename $(notdir $(wildcard benches/regress/*.sp)))
 REGRESS_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))

@@ -137,7 +137,7 @@ The CPU time of the benches was measured in `signoff sim` runs on a machine that
 | agree_fast, agree_quiet, modulator_tt (4 runs), power | 3, 3, 1, 1 | 9 to 15 s a clock (schematic), about half as much again extracted; 200 clocks a DC level |
 | mode_switch (outside CI) | 3 | about 25 min |
 
-A whole CI run took 47 minutes before this work. No whole CI run of this state of the design finished in the time available, so its wall time is not known. In a run on a clean clone the six agree runs, eight side by side with int1_settle, had taken more than 50 minutes when this was written. The 25-minute aim is therefore not met. Design notes, section 1.23, give the CPU time a clock against step limit and tolerance. The quiet-mode decks now limit the step to 4 ns, which saved 35% in a 48-clock run, mode_switch is left out of CI until it has a row, and the long benches may take 90 to 150 minutes.
+A whole CI run took 47 minutes before this work. No whole CI run of this state of the design finished in the time available, so its wall time is not known. In a run on a clean clone the six agree runs, eight side by side with int1_settle, had taken more than 50 minutes when this was written. The 25-minute aim is therefore not met. Design notes, section 1.23, give the CPU time a clock against step limit and tolerance. The quiet-mode decks now limit the step to 4 ns, which saves 11% of the Newton iterations of a quiet clock, mode_switch is left out of CI until it has a row, and the long benches may take 90 to 200 minutes. Most of the cost of a clock lies in the 4 ns after each clock edge, and mostly in clkgen.
 
 ## 7 Open items
 
