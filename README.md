@@ -16,7 +16,7 @@ CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CH, RST, AR
 
 ## 1 Results
 
-The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run: `signoff sim` of one bench at one corner, or `signoff run signoff/core.toml` for the drawn core, and says whether it is from the schematic or from the extraction of ota1 and int1_sc. The whole CI run of this state of the design had not finished when these figures were written, so none of them comes from it. The stopped whole run is an earlier run of .ci/run on a clean clone in which every bench simulated ota1 and int1_sc from their extraction; it was stopped after its agree runs had ended at their 60-minute limit without a result.
+The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run: `signoff sim` of one bench at one corner, or `signoff run signoff/core.toml` for the drawn core, and says whether it is from the schematic or from the extraction of ota1 and int1_sc. The whole CI run of this state of the design had not finished when these figures were written. The unfinished whole run is that run, on a clean clone, whose finished benches are quoted. The stopped whole run is an earlier run of .ci/run on a clean clone in which every bench simulated ota1 and int1_sc from their extraction; it was stopped after its agree runs had ended at their 60-minute limit without a result.
 
 The block rows are given in the following table.
 
@@ -28,8 +28,8 @@ The block rows are given in the following table.
 | ota_pm_fast / quiet (p2) | at least 60 deg | 82.9 / 82.8 | ff | extracted, `signoff run signoff/core.toml` |
 | ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 69.5 / 73.9 | ss | extracted, `signoff run signoff/core.toml` |
 | cm_pm_ota1 | at least 45 deg | 76.3 | ss | extracted, `signoff run signoff/core.toml` |
-| settle_fast | at most 80 ns | 89.1 (missed) | ss | extracted, `signoff sim` of int1_settle; 71.0 at tt in the stopped whole run; listed in signoff/pending |
-| settle_quiet | at most 320 ns | 193.8 | tt | extracted, the stopped whole run; 192.3 at ss (`signoff sim` of int1_settle) |
+| settle_fast | at most 80 ns | 89.0 (missed) | ss | schematic, the unfinished whole run; 59.8 at tt (same run) and 67.0 at ff (`signoff sim`); extracted 89.1 at ss and 71.0 at tt; listed in signoff/pending |
+| settle_quiet | at most 320 ns | 103.9 | ff | schematic, `signoff sim` of int1_settle; 97.1 at tt and 101.8 at ss in the unfinished whole run; extracted 193.8 at tt |
 | comparator_offset (20 samples) | at most 20 mV | 10.25 | ff | schematic, `signoff sim` of comparator_offset |
 | ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00033 | ss | schematic, `signoff sim` of ota1_offset; raw offset 2.86 mV |
 | clock_gap / clock_gap_max | 1 to 3 ns | 1.646 / 2.213 | ff / ss | schematic, `signoff sim` of clkgen_phases |
