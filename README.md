@@ -16,7 +16,7 @@ CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CH, RST, AR
 
 ## 1 Results
 
-The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run: `signoff sim` of one bench at one corner, or `signoff run signoff/core.toml` for the drawn core, and says whether it is from the schematic or from the extraction of ota1 and int1_sc. The whole CI run of this state of the design had not finished when these figures were written. The unfinished whole run is that run, on a clean clone, whose finished benches are quoted. The stopped whole run is an earlier run of .ci/run on a clean clone in which every bench simulated ota1 and int1_sc from their extraction; it was stopped after its agree runs had ended at their 60-minute limit without a result.
+The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run: `signoff sim` of one bench at one corner, or `signoff run signoff/core.toml` for the drawn core, and says whether it is from the schematic or from the extraction of ota1 and int1_sc. No whole CI run of this state of the design finished before these figures were written. The unfinished whole run is a run of .ci/run on a clean clone of the same circuit, before the quiet-mode decks took a 4 ns step limit and int1_settle a 2 ns one; the figures of its finished benches are quoted. The stopped whole run is an earlier run of .ci/run on a clean clone in which every bench simulated ota1 and int1_sc from their extraction; it was stopped after its agree runs had ended at their 60-minute limit without a result.
 
 The block rows are given in the following table.
 
