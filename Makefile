@@ -48,7 +48,7 @@ $(VENV)/ready:
 # ==============================================================================
 
 # The agree benches run the whole modulator at +50% input and print its level.
-modulator: netlist venv core-layout
+modulator: netlist venv
 	signoff sim $(CONFIG) agree_$(MODE) --corner $(CORNER) --out build/signoff/make_modulator
 
 # ==============================================================================

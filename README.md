@@ -119,7 +119,7 @@ Slewing sets the limit. Incomplete linear settling only scales a1, b1 and g toge
 
 The project needs the `signoff` command, which judges what the project builds: it runs every bench at the corners of the locked limits and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-On a fresh machine the main job and the tests are run as follows. Each command builds the netlists, the layout and its own Python environment (build/venv) as it needs them.
+On a fresh machine the main job and the tests are run as follows. Each command builds the netlists and its own Python environment (build/venv) as it needs them.
 
     make modulator CORNER=ss MODE=fast
     make test
