@@ -369,7 +369,10 @@ first point after such a step had carried the first early-phase inverter
 of clkgen into its switching. Every deck therefore keeps 1e-4. The
 quiet-mode decks (agree_quiet, the quiet runs of modulator_tt, startup)
 take a 4 ns limit, below the 5 ns run that passed before section 1.11 was
-written. The runs that stopped at 20 ns are kept in ``make regress``. On
+written. With 4 ns the startup deck ran through at tt, ss and ff and gave the
+same figures as at 2 ns to 0.05 mV (5, 5 and 7 clocks; 11.25, 11.30 and
+15.03 mV, `signoff sim`, schematic). The runs that stopped at 20 ns are
+kept in ``make regress``. On
 the chopped circuit the fast ones ran through at 20 ns and at 2 ns, and
 the quiet and start-up cases were not run to their stop time.
 
