@@ -371,7 +371,9 @@ quiet-mode decks (agree_quiet, the quiet runs of modulator_tt, startup)
 take a 4 ns limit, below the 5 ns run that passed before section 1.11 was
 written. With 4 ns the startup deck ran through at tt, ss and ff and gave the
 same figures as at 2 ns to 0.05 mV (5, 5 and 7 clocks; 11.25, 11.30 and
-15.03 mV, `signoff sim`, schematic). The runs that stopped at 20 ns are
+15.03 mV, `signoff sim`, schematic), and int1_settle at tt with 2 ns
+gave 59.64 and 96.83 ns against 59.76 and 97.06 ns at 1 ns (schematic).
+The runs that stopped at 20 ns are
 kept in ``make regress``. On
 the chopped circuit the fast ones ran through at 20 ns and at 2 ns, and
 the quiet and start-up cases were not run to their stop time.
