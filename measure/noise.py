@@ -187,7 +187,7 @@ def main(argv=None):
         f_half, f_high = HALF_K * FS_QUIET / 2, HIGH_K * FS_QUIET / 2
         slope = math.log(half / high) / math.log(f_high / f_half)
         chopped = chopped_flicker_power(lambda f: half * (f_half / f) ** slope, FS_QUIET, BAND, pole)
-        open_band = colored_power(band) * (band.input / band.output) ** 2
+        open_band = band_density(band, 1.0)
         shares = {}
         total = white_power(integrate["quiet"])
         for name, pattern in groups:
