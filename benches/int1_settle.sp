@@ -9,9 +9,9 @@
 * p2 integrates exactly one full-scale step. The supplies ramp from 0 V in
 * 1 us, the clock starts, and RST_N is held low for nrst clocks as in the rig.
 * The first clock after the release moves x1 to -0.12 V, then +0.6 V with
-* y = -1 and -0.6 V with y = +1 alternate, and x1 steps by 0.24 V. The fast
-* clock stops after nclk clocks, so that the rest of the run costs little.
-.subckt steprig X1P X1N P2 params: fast=0 fclk=1.28e6 tramp=1u nrst=8 nclk=16
+* y = -1 and -0.6 V with y = +1 alternate, and x1 steps by 0.24 V. The clock
+* stops after nclk clocks.
+.subckt steprig X1P X1N P2 params: fast=0 fclk=1.28e6 tramp=1u nrst=24 nclk=32
 .param per={1/fclk} t0={tramp+nrst*per}
 xref  vdda vddd vcm vrefp vrefn ibias refs tramp={tramp}
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2} {t0+1.25*per-1n} {vdd/2} {t0+1.25*per} {vdd/2+0.3}
@@ -45,61 +45,50 @@ xint2 X1P X1N vrefp vrefn vcm VCMI X2P X2N
 xcmp  X2P X2N STROBE ARM bit bitb vdda vddd 0 comparator
 .ends steprig
 
-xf x1pf x1nf p2f steprig fast=1 fclk=5.12e6
-xq x1pq x1nq p2q steprig fast=0 fclk=1.28e6 nclk=16
-
-.tran 1n 11.7u 0 2n uic
-.save v(x1pf) v(x1nf) v(p2f) v(x1pq) v(x1nq) v(p2q)
+* One copy of the rig runs each mode in turn: the fast mode first, then the
+* quiet mode after alterparam and reset. Two copies side by side cost each
+* time point twice (doc/design_notes.rst, section 1.24).
+.param fast=1 fclk=5.12e6
+xs x1p x1n p2 steprig fast={fast} fclk={fclk}
+.save v(x1p) v(x1n) v(p2)
 
 * Settling runs from the rising edge of p2 to the last entry into a band of
 * 0.1% of the 0.24 V step about the value at the end of p2, on an up step
-* and the down step after it, clocks 12 and 13 in both modes, the fourth and
-* fifth after the release. A step that never enters the band counts as
-* settling through the whole of p2.
+* and the down step after it, clocks 28 and 29, the fourth and fifth after
+* the release. A step that never enters the band counts as settling
+* through the whole of p2. Each run stops half a clock after clock 30.
 .control
-run
-let band = 0.24m
-
-* fast mode
-let x1 = v(x1pf) - v(x1nf)
-let per = 1/5.12e6
-let worst = 0
-foreach clock 12 13
-  let tlo = 1u + ($clock - 0.1)*per
-  let thi = 1u + ($clock + 0.5)*per - 1n
-  meas tran t0 when v(p2f)=0.6 rise=1 from=$&tlo
-  meas tran final find x1 at=$&thi
-  let err = abs(x1 - final)
-  let tin = thi
-  meas tran tin when err=$&band cross=last from=$&t0 to=$&thi
-  if tin - t0 > worst
-    let worst = tin - t0
+foreach fclk 5.12e6 1.28e6
+  set mode = fast
+  if $fclk < 2e6
+    set mode = quiet
+    alterparam fast=0
+    alterparam fclk=$fclk
+    reset
   end
-end
-meas tran before find x1 at=$&tlo
-let settle_fast_ns = worst*1e9
-let step_fast_mv = (before - final)*1e3
-
-* quiet mode
-let x1 = v(x1pq) - v(x1nq)
-let per = 1/1.28e6
-let worst = 0
-foreach clock 12 13
-  let tlo = 1u + ($clock - 0.1)*per
-  let thi = 1u + ($clock + 0.5)*per - 1n
-  meas tran t0 when v(p2q)=0.6 rise=1 from=$&tlo
-  meas tran final find x1 at=$&thi
-  let err = abs(x1 - final)
-  let tin = thi
-  meas tran tin when err=$&band cross=last from=$&t0 to=$&thi
-  if tin - t0 > worst
-    let worst = tin - t0
+  let per = 1/$fclk
+  let tstop = 1u + 30.5*per
+  tran 1n $&tstop 0 2n uic
+  let band = 0.24m
+  let x1 = v(x1p) - v(x1n)
+  let worst = 0
+  foreach clock 28 29
+    let tlo = 1u + ($clock - 0.1)*per
+    let thi = 1u + ($clock + 0.5)*per - 1n
+    meas tran t0 when v(p2)=0.6 rise=1 from=$&tlo
+    meas tran final find x1 at=$&thi
+    let err = abs(x1 - final)
+    let tin = thi
+    meas tran tin when err=$&band cross=last from=$&t0 to=$&thi
+    if tin - t0 > worst
+      let worst = tin - t0
+    end
   end
+  meas tran before find x1 at=$&tlo
+  let settle_ns = worst*1e9
+  let step_mv = (before - final)*1e3
+  echo settle_{$mode}_ns = $&settle_ns
+  echo step_{$mode}_mv = $&step_mv
 end
-meas tran before find x1 at=$&tlo
-let settle_quiet_ns = worst*1e9
-let step_quiet_mv = (before - final)*1e3
-
-print settle_fast_ns settle_quiet_ns step_fast_mv step_quiet_mv
 .endc
 .end

@@ -4,7 +4,7 @@
 .include ../spice/modulator.spice
 .include refs.spice
 
-.param fq=1.28e6 ff=5.12e6 tramp=1u nrst=8 tsw={tramp+0.5/fq+12/fq}
+.param fq=1.28e6 ff=5.12e6 tramp=1u nrst=24 tsw={tramp+0.5/fq+28/fq}
 
 * supplies ramp from 0 V as in the rig
 xref  vdda vddd vcm vrefp vrefn ibias refs tramp={tramp}
@@ -13,8 +13,8 @@ rinp  inp0  vinp  100
 vinn  inn0  0     pwl(0 0 {tramp} {vdd/2})
 rinn  inn0  vinn  100
 
-* 12 quiet clocks, the first nrst in reset, then the fast clock and MODE together
-vclkq clkq  0     pulse(0 {vddd} {tramp+0.5/fq} 150p 150p {0.5/fq-150p} {1/fq} 12)
+* 28 quiet clocks, the first nrst in reset, then the fast clock and MODE together
+vclkq clkq  0     pulse(0 {vddd} {tramp+0.5/fq} 150p 150p {0.5/fq-150p} {1/fq} 28)
 vclkf clk0  clkq  pulse(0 {vddd} {tsw+0.5/ff} 150p 150p {0.5/ff-150p} {1/ff} 62)
 rclk  clk0  clk   50
 vmode mode0 0     pwl(0 0 {tsw} 0 {tsw+200p} {vddd})
@@ -29,7 +29,7 @@ ibref vdda  ibref pwl(0 0 {tramp} 5u)
 vhi   hi    0     {vddd}
 xbref ibref hi 0 rbp rbpc rbnc rbn rcmi vdda 0 bias
 
-.tran 10n 23.2u 0 2n uic
+.tran 10n 35.7u 0 2n uic
 .save v(clk) v(vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vcmi)
 + v(rbn) v(rbp) v(rbpc) v(rbnc) v(rcmi)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
@@ -43,7 +43,7 @@ xbref ibref hi 0 rbp rbpc rbnc rbn rcmi vdda 0 bias
 * clock reads as the whole window.
 .control
 run
-let tsw = 1u + 0.5/1.28e6 + 12/1.28e6
+let tsw = 1u + 0.5/1.28e6 + 28/1.28e6
 let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
 let e_vbn = v(xdut.vbn) - v(rbn)

@@ -3,22 +3,32 @@
 * ------------------------------------------------------------------------------
 .include rig.spice
 
-* The current is averaged over clocks 14 to 28 of each mode, six after the
-* reset ends.
-xq clkq bitq vddq rig fast=0 fclk=1.28e6 vin=0 nclk=29
-xf clkf bitf vddf rig fast=1 fclk=5.12e6 vin=0 nclk=29
+* One rig runs the fast mode, then the quiet mode after alterparam and reset,
+* so that no time point is paid for twice. The current is averaged over
+* clocks 30 to 44 of each mode, six after the reset ends.
+.param fast=1 fclk=5.12e6
+xr clk bit vdda rig fast={fast} fclk={fclk} vin=0 nclk=45
 
-.tran 10n 23.3u 0 2n uic
-.save v(vddq) v(vddf) i(v.xq.xref.vdda) i(v.xf.xref.vdda)
+.save v(vdda) i(v.xr.xref.vdda)
 
 .control
-run
-meas tran iquiet avg i(v.xq.xref.vdda) from=11.938u to=22.875u
-meas tran ifast avg i(v.xf.xref.vdda) from=3.734u  to=6.469u
-meas tran vq avg v(vddq) from=11.938u to=22.875u
-meas tran vf avg v(vddf) from=3.734u  to=6.469u
-let quiet_mw = -iquiet*vq*1e3
-let fast_mw  = -ifast*vf*1e3
-print quiet_mw fast_mw
+foreach fclk 5.12e6 1.28e6
+  set mode = fast
+  if $fclk < 2e6
+    set mode = quiet
+    alterparam fast=0
+    alterparam fclk=$fclk
+    reset
+  end
+  let per = 1/$fclk
+  let tfrom = 1u + 30*per
+  let tto = 1u + 44*per
+  let tstop = tto + 0.2*per
+  tran 10n $&tstop 0 2n uic
+  meas tran iavg avg i(v.xr.xref.vdda) from=$&tfrom to=$&tto
+  meas tran vavg avg v(vdda) from=$&tfrom to=$&tto
+  let mw = -iavg*vavg*1e3
+  echo {$mode}_mw = $&mw
+end
 .endc
 .end

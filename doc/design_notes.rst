@@ -393,6 +393,59 @@ wire loads, and signoff/core.toml judges the drawn cells on their
 extraction (ota1_gain, ota1_loop, int1_caps). The extracted int1_settle
 figures of section 2.2 come from `signoff sim` runs.
 
+1.24 Reset length, VCMI and shorter DC runs
+-------------------------------------------
+
+A fast-mode copy of int1_settle at ss with VCMI, VBN, CTRL and both common
+modes saved (scratch `signoff sim`, schematic, 8 reset clocks) showed the
+cause of the ss miss. VBN overshoots to 1.03 V in the second clock after
+the ramp, the CMFB refresh drives CTRL of ota1 to about 50 mV, and the
+output common mode of ota1 stays between 0.05 and 0.15 V for the whole
+reset, while VCMI rises from 0.06 to 0.30 V. After the release CTRL climbs
+from 0.19 to 0.42 V over seven clocks: the refresh capacitors (67 fF a
+side) share their charge with CTRL, which carries the gates of the fold
+sinks, so the loop corrects a few tenths of its error a clock. The output
+common mode moves the summing nodes through Ci, to 0.53 V against VCMI.
+
+The fix of attempt 4 in section 2.2 is applied: RST_N is held for 24
+clocks in every bench and in the datasheet, and VCMI comes from 25 uA
+into 12 kOhm (bias.sch). With it int1_settle gave settle_fast 59.6, 52.7
+and 66.5 ns at tt, ss and ff, and settle_quiet 97.1, 101.9 and 103.7 ns
+(`signoff sim`, schematic). mode_switch gave 2.54 us at tt and 3.90 us at
+ss, startup 5 clocks and 9.84 mV at tt, and power 0.457 / 0.164 mW at tt
+(`signoff sim`, schematic). Not run on this state: int1_settle extracted,
+mode_switch at ff, startup at ss and ff, agree_quiet, modulator_tt, and
+agree_fast at ss and ff.
+
+The DC window shrank so that the runs pay for the longer reset. An ideal
+loop (tests/reference_loop.py) at 71 inputs from -0.35 to +0.35 V and ten
+start offsets gave these worst errors of the sinc3-weighted mean
+(/tmp script, model, not kept):
+
+========  =======  ======  ============  ============
+Boxcar    Dropped  Bits    Worst quiet   Worst fast
+========  =======  ======  ============  ============
+54        32       192     0.024% FS     0.055% FS
+32        16       110     0.079% FS     0.096% FS
+24        16       86      0.153% FS     0.156% FS
+16        12       58      0.311% FS     0.360% FS
+========  =======  ======  ============  ============
+
+A boxcar of 24 after 16 bits keeps the estimate six times inside the 1%
+agreement rows, so each DC run takes 24 + 86 + 1 clocks instead of 201.
+agree_fast at tt then read 311.02 mV at +50% input, an error of 0.92% FS
+against 2 (`signoff sim`, schematic). Earlier 200-clock runs had read
+within 0.05% FS. The cause is not known yet: the window accounts for at
+most 0.16%, so the rest comes from the circuit after 24 reset clocks or
+the VCMI change, and it is a finding for the next stage.
+
+int1_settle and power held two rigs side by side, so every time point of
+either mode was paid for twice. Each now runs one rig in the fast mode,
+then alterparam and reset, then the quiet mode, and prints its figures by
+mode. With eight runs side by side the wall times were 20 min for
+int1_settle, 27 min for power, 29 min for mode_switch, 16 min for startup
+and 30.5 min for agree_fast.
+
 2 Attempts at missed limits
 ===========================
 
@@ -448,6 +501,11 @@ at ss, but it came after the whole CI run had started and was not run at
 tt and ff or through the whole-modulator benches, so the circuit keeps
 8 reset clocks and the 60 kOhm VCMI for now, and signoff/pending lists the
 row with its figure.
+
+5. Record 4 applied to the design and every bench (section 1.24):
+   settle_fast 52.7 ns at ss, 59.6 ns at tt and 66.5 ns at ff
+   (`signoff sim`, schematic). The row is met on the schematic; the
+   extracted cells were not rerun with it.
 
 2.3 Share of the input pair in the white noise (noise bench)
 ------------------------------------------------------------

@@ -224,11 +224,9 @@ others from the schematic.
      - The static bias lines are judged against a bias bank held in the
        fast mode; VCMI and both output common modes, as four-clock means,
        against their settled mean, failing if that still drifts.
-     - mode_switch prints the settling time of every line. At tt it gave
-       4.7 µs for VCMI, 0.58 µs for VBN and VBP and 1.37 µs for the output
-       common mode of int1 (schematic, before the four-clock means). The
-       project row and the runs at ss and ff are still open, and
-       signoff/pending lists them (mode-switch-row).
+     - Project row mode_switch_settle (at most 9 µs), in CI at every
+       corner. With VCMI from 25 uA into 12 kOhm it gave 2.54 µs at tt and
+       3.90 µs at ss (`signoff sim`, schematic); ff was not run before CI.
    * - C7
      - noise_quiet was 19.82 µVrms at ff against 20, with the input pair at
        29 to 35% of the integrating-phase white noise.
@@ -253,12 +251,13 @@ others from the schematic.
      - The integrator reset let go before the CMFB had settled, because the
        CMFB does nothing without CLK.
      - serious
-     - RST_N must stay low for at least 8 running clocks; every bench
-       follows that, and the release falls at the end of a p2.
-     - startup_sum (C5); startup 5, 5 and 7 clocks at tt, ss and ff
-       against 16 (schematic). In the fast mode at ss eight clocks are too
-       few: the output common mode still rises after the release
-       (design notes, sections 1.22 and 2.2).
+     - RST_N must stay low for at least 24 running clocks; every bench
+       follows that, and the release falls at the end of a p2. VCMI is
+       25 uA into 12 kOhm.
+     - startup_sum (C5): 9.84 mV and 5 clocks at tt with 24 clocks
+       (schematic). With 8 clocks the fast mode at ss missed settle_fast;
+       with 24 it gave 52.7 ns (schematic, design notes, sections 1.24 and
+       2.2).
    * - D2
      - The input chopper's resistance is input noise.
      - serious

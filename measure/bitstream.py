@@ -9,9 +9,13 @@ from pathlib import Path
 import numpy as np
 
 FULL_SCALE     = 0.6     # V differential for a bit of +1
-DISCARD        = 32      # bits dropped ahead of the DC window
-BOXCAR         = 54
+# A sinc3 of 24 after 16 bits reads an ideal loop's DC level within 0.16%
+# FS at any input from -0.35 to +0.35 V; 54 after 32 took 192 bits for 0.06%
+# (doc/design_notes.rst, section 1.24).
+DISCARD        = 16      # bits dropped ahead of the DC window
+BOXCAR         = 24
 WINDOW         = 3 * BOXCAR - 2
+DC_BITS        = DISCARD + WINDOW
 HIGH_FRACTION  = 0.8
 LOW_FRACTION   = 0.2
 DC_BINS        = 3
@@ -126,12 +130,12 @@ def sinc3_weights():
 
 
 def dc_level(y, valid=None):
-    """Sinc3-weighted mean of bits 33 to 192, in volts."""
+    """Sinc3-weighted mean of bits 17 to 86, in volts."""
     y = np.asarray(y)
     if y.ndim != 1:
         raise MeasureError("bitstream must be a vector")
-    if len(y) < DISCARD + WINDOW:
-        raise MeasureError(f"{len(y)} bits, at least {DISCARD + WINDOW} needed")
+    if len(y) < DC_BITS:
+        raise MeasureError(f"{len(y)} bits, at least {DC_BITS} needed")
 
     window = y[DISCARD:DISCARD + WINDOW]
     good = np.isin(window, (-1, 1))

@@ -124,22 +124,22 @@ C {lab_pin.sym} 2460 810 0 1 {name=l67 lab=VBNC}
 C {lab_pin.sym} 2460 780 0 1 {name=l68 lab=VDDA}
 T {1 uA load} 2400 840 0 0 0.2 0.2 {}
 T {VCMI} 2800 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MP5 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MP5 l=1.5u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -30 0 1 {name=l69 lab=VDDA}
 C {lab_pin.sym} 2880 0 0 0 {name=l70 lab=VBP}
 C {lab_pin.sym} 2920 30 0 1 {name=l71 lab=PSRC5}
 C {lab_pin.sym} 2920 0 0 1 {name=l72 lab=VDDA}
-T {PMOS unit} 2860 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 0 0 0 {name=MP5C l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {five PMOS units, 25 uA} 2860 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 0 0 0 {name=MP5C l=0.5u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 -30 0 1 {name=l73 lab=PSRC5}
 C {lab_pin.sym} 3320 0 0 0 {name=l74 lab=VBPC}
 C {lab_pin.sym} 3360 30 0 1 {name=l75 lab=VCMI}
 C {lab_pin.sym} 3360 0 0 1 {name=l76 lab=VDDA}
-T {PMOS cascode unit} 3300 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2900 260 0 0 {name=RCMI w=0.5u l=116u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {five PMOS cascode units} 3300 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 260 0 0 {name=RCMI w=0.5u l=23.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 230 0 1 {name=l77 lab=VCMI}
 C {lab_pin.sym} 2900 290 0 1 {name=l78 lab=VSS}
-T {60 kOhm, 0.3 V at 5 uA} 2860 320 0 0 0.2 0.2 {}
+T {12 kOhm, 0.3 V at 25 uA: the int1 summing nodes settle on it within the reset at ss} 2860 320 0 0 0.2 0.2 {}
 T {hold capacitors} 3700 -150 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 3800 0 0 0 {name=CVCMI model=cap_cmim w=36.515u l=36.515u m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 -30 0 1 {name=l79 lab=VCMI}

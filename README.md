@@ -28,8 +28,8 @@ The block rows are given in the following table.
 | ota_pm_fast / quiet (p2) | at least 60 deg | 82.9 / 82.8 | ff | extracted, `signoff run signoff/core.toml` |
 | ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 69.5 / 73.9 | ss | extracted, `signoff run signoff/core.toml` |
 | cm_pm_ota1 | at least 45 deg | 76.3 | ss | extracted, `signoff run signoff/core.toml` |
-| settle_fast | at most 80 ns | 89.0 (missed) | ss | schematic, the unfinished whole run; 59.8 at tt (same run) and 67.0 at ff (`signoff sim`); extracted 89.1 at ss and 71.0 at tt; listed in signoff/pending |
-| settle_quiet | at most 320 ns | 103.9 | ff | schematic, `signoff sim` of int1_settle; 97.1 at tt and 101.8 at ss in the unfinished whole run; extracted 193.8 at tt |
+| settle_fast | at most 80 ns | 66.5 | ff | schematic, `signoff sim` of int1_settle with 24 reset clocks and the 12 kOhm VCMI; 59.6 at tt and 52.7 at ss (same runs); not rerun extracted on this state |
+| settle_quiet | at most 320 ns | 103.7 | ff | schematic, `signoff sim` of int1_settle with 24 reset clocks; 97.1 at tt and 101.9 at ss (same runs) |
 | comparator_offset (20 samples) | at most 20 mV | 10.25 | ff | schematic, `signoff sim` of comparator_offset |
 | ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00033 | ss | schematic, `signoff sim` of ota1_offset; raw offset 2.86 mV |
 | clock_gap / clock_gap_max | 1 to 3 ns | 1.646 / 2.213 | ff / ss | schematic, `signoff sim` of clkgen_phases |
@@ -45,7 +45,10 @@ The whole-circuit rows are given in the following table.
 |---|---|---|---|
 | startup | at most 16 clocks | 7 at ff (5 at tt and ss) | schematic, `signoff sim` of startup |
 | startup_sum | at most 20 mV | 15.0 at ff (11.2 at tt, 11.3 at ss) | schematic, `signoff sim` of startup |
-| modulator_fast, modulator_quiet, modulator_tt, power_fast, power_quiet | | not measured on this state of the design | |
+| mode_switch_settle (project row) | at most 9 us | 3.90 at ss (2.54 at tt) | schematic, `signoff sim` of mode_switch; not run at ff |
+| power_fast / power_quiet | at most 0.6 / 0.2 mW | 0.457 / 0.164 | tt | schematic, `signoff sim` of power |
+| modulator_fast | at most 2% FS | 0.92 at tt (311.0 mV at +50%) | schematic, `signoff sim` of agree_fast with the 70-bit sinc3 window; ss and ff not run |
+| modulator_quiet, modulator_tt | at most 2% FS | not measured on this state of the design | |
 
 A whole fast-mode run at +50% input of 64 clocks after the reset gave a ones density of exactly 0.75 at tt (schematic, a scratch `signoff sim` deck), as the loop requires.
 
@@ -80,7 +83,7 @@ The ports of the modulator are listed in the following table.
 | DATA[15:0], VALID | out | VDDD | decimator word and its strobe (not built yet) |
 | VDDA, VDDD, VSS | supply | | 1.08 to 1.32 V, VDDD equal to VDDA |
 
-RST_N must be held low for at least 8 CLK periods with CLK running, after the supplies and IBIAS are up. While it is low, each OTA's outputs are shorted together, its summing nodes are tied to VCMI, the chopper is held in its straight state, and BIT reads 1. The switched-capacitor CMFB of both OTAs works only while CLK runs, which is why CLK must run through the reset. clkgen takes RST_N on the rising edge of P2B, so the integrators are released at the start of a p1, and it frees the comparator's latch one clock later, so that the first decision does not fall on x2 = 0. CLK must keep running whenever the IP is enabled, and MODE changes together with the CLK rate.
+RST_N must be held low for at least 24 CLK periods with CLK running, after the supplies and IBIAS are up. While it is low, each OTA's outputs are shorted together, its summing nodes are tied to VCMI, the chopper is held in its straight state, and BIT reads 1. The switched-capacitor CMFB of both OTAs works only while CLK runs, which is why CLK must run through the reset. clkgen takes RST_N on the rising edge of P2B, so the integrators are released at the start of a p1, and it frees the comparator's latch one clock later, so that the first decision does not fall on x2 = 0. CLK must keep running whenever the IP is enabled, and MODE changes together with the CLK rate.
 
 DATA is a two's-complement word in which ±0.6 V reads as ±32768 in both modes. The quiet-mode sinc3 sum (gain 32^3) is used as it is, the fast-mode sum (gain 16^3) is shifted left by three bits, and both are clipped to +32767, so a positive full-scale input never wraps to a negative code. The decimator keeps a 17-bit state on ±1 bits.
 
@@ -132,12 +135,12 @@ The CPU time of the benches was measured in `signoff sim` runs on a machine that
 |---|---|---|
 | ota1_gain, ota1_loop, ota2_loop, noise, ota1_offset, comparator_offset | 3 corners, the offsets 20 samples each | under 1 min; offsets 6 s a sample |
 | clkgen_phases | 3 | about 2 min (8.7 min with the former 50 ps step limit) |
-| int1_settle | 3 | 40 to 48 min (schematic, 1 ns limit, eight runs side by side), 28 min (extracted, ss) |
-| startup | 3 | 15 min |
-| agree_fast, agree_quiet, modulator_tt (4 runs), power | 3, 3, 1, 1 | 9 to 15 s a clock (schematic), about half as much again extracted; 200 clocks a DC level |
-| mode_switch (outside CI) | 3 | about 25 min |
+| int1_settle | 3 | about 20 min wall, eight runs side by side (one rig, fast then quiet mode) |
+| startup | 3 | about 16 min wall, eight runs side by side (49 quiet clocks) |
+| agree_fast, agree_quiet, modulator_tt (4 runs), power | 3, 3, 1, 1 | 111 clocks a DC level; agree_fast at tt 30.5 min wall and power at tt (45 clocks of each mode in turn) 27 min, eight runs side by side |
+| mode_switch | 3 | about 29 min wall, eight runs side by side (28 quiet and 62 fast clocks) |
 
-A whole CI run took 47 minutes before this work. No whole CI run of this state of the design finished in the time available, so its wall time is not known. In a run on a clean clone the six agree runs, eight side by side with int1_settle, had taken more than 50 minutes when this was written. The 25-minute aim is therefore not met. Design notes, section 1.23, give the CPU time a clock against step limit and tolerance. The quiet-mode decks now limit the step to 4 ns, which saves 11% of the Newton iterations of a quiet clock, mode_switch is left out of CI until it has a row, and the long benches may take 90 to 200 minutes. Most of the cost of a clock lies in the 4 ns after each clock edge, and mostly in clkgen.
+The last whole CI run that landed took 6821 s (114 min), with 200-clock DC levels and 8 reset clocks. Since then the DC window is a sinc3 of 24 after 16 dropped bits (at most 0.16% FS of error on the ideal loop, design notes section 1.24), every DC run is 111 clocks with the 24 reset clocks, and int1_settle and power run one rig in each mode in turn instead of two side by side. mode_switch is back in CI with its row. No whole CI run of this state was made, so its wall time is not known; from the wall times above, eight side by side, it is estimated at 60 to 80 minutes. The 25-minute aim is not met: a whole-modulator clock costs 8 to 10 CPU-s at tt, most of it in the 4 ns after each clock edge and mostly in clkgen (design notes, section 1.23), and CI holds 19 whole-modulator runs of 45 to 111 clocks.
 
 ## 7 Open items
 
