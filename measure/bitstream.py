@@ -137,13 +137,13 @@ def dc_level(y, valid=None):
     if len(y) < DC_BITS:
         raise MeasureError(f"{len(y)} bits, at least {DC_BITS} needed")
 
-    window = y[DISCARD:DISCARD + WINDOW]
+    window = y[DISCARD:DC_BITS]
     good = np.isin(window, (-1, 1))
     if valid is not None:
         valid = np.asarray(valid, dtype=bool)
         if valid.shape != y.shape:
             raise MeasureError("validity mask does not match the bitstream")
-        good &= valid[DISCARD:DISCARD + WINDOW]
+        good &= valid[DISCARD:DC_BITS]
     if not good.all():
         first = DISCARD + int(np.argmin(good)) + 1
         raise MeasureError(f"bit {first} lies in the DC window and is invalid")
