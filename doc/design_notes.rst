@@ -301,12 +301,48 @@ by 3.6 fF. signoff/pending lists it (int1-resonator-wiring).
 1.21 Gain of the first OTA at the crossed corners
 -------------------------------------------------
 
-ota1_gain at ff transistors, 85 C and 1.08 V (the ff_hot_low crossing of
-`make crossings`, schematic) gave 51.4 dB in the fast mode against 55, and
-55.5 dB in the quiet mode. The other crossings held: 69.3 to 76.0 dB (ss
-cold at 1.32 V, ss with bcs passives, ff with wcs passives). The cause has
-not been analysed yet, so the block is not mended, and the case stands in
-signoff/pending (ota1-gain-ff-hot-low).
+The whole crossings configuration (`signoff run signoff/crossings.toml
+-j 3`, the run behind `make crossings`, schematic, 1245 s) met every row
+but one. The figures, worst of the crossings that each bench runs, are
+given in the following table.
+
+=====================  ==========================  ======================
+Bench                  Crossings                   Worst figures
+=====================  ==========================  ======================
+ota1_gain              the four of every block     51.42 dB fast and
+                                                   55.54 dB quiet at
+                                                   ff_hot_low (miss);
+                                                   met elsewhere
+ota1_loop              the four                    pm 74.5 deg,
+                                                   cm_pm_ota1 79.1 deg
+ota2_loop              the four                    pm 74.3 deg,
+                                                   cm_pm_ota2 67.8 deg
+int1_settle            the four                    settle_fast 51.7 to
+                                                   62.1 ns, settle_quiet
+                                                   92.0 to 101.6 ns
+comparator_decide      the four, sf and fs         delay 0.654 to 0.974 ns
+clkgen_phases          the four, sf and fs         gap 1.528 to 2.058 ns,
+                                                   lead 0.598 to 0.806 ns,
+                                                   chop 0.826 to 1.143 ns
+=====================  ==========================  ======================
+
+An earlier crossings run of ota1_gain and ota1_loop alone on the same
+ota1 gave 69.3 to 76.0 dB at the other three crossings. The four
+crossings of every block are ss_cold_high (ss, -40 C, 1.32 V),
+ff_hot_low (ff, 85 C, 1.08 V), ss_bcs (ss transistors, bcs passives) and
+ff_wcs (ff transistors, wcs passives).
+
+The miss at ff_hot_low is a headroom limit. Operating points of the gain
+deck at the -0.4 V end of the swing (scratch ngspice decks, schematic)
+put OUTP at 0.344 V and the fold node at 0.304 V, so the boosted NMOS
+cascode has 41 mV across it against a saturation voltage of 166 mV, while
+the fold sink has 0.30 V against 0.22 V. The low side needs about 0.38 V
+and the high side about 0.356 V, against 0.344 and 0.336 V at 1.08 V. The
+fold node, set by the booster's level shift, follows temperature rather
+than process, by about +1 mV/K: 0.187 V at ss and -40 C, 0.243 V at tt,
+0.247 V at ss_bcs, 0.240 V at ff_wcs and 0.306 V at ff and 85 C, because
+the booster's input device MAP runs in strong inversion and its level
+shifter MLSP in weak inversion. The attempts are in section 2.4.
 
 1.22 Summing nodes after the reset at ss
 ----------------------------------------
@@ -390,8 +426,8 @@ own, and the six agree runs of a whole CI run ended at their 60-minute
 limit without a result, on a machine that ran other simulations. The whole-modulator benches
 therefore take the schematics of ota1 and int1_sc, with their estimated
 wire loads, and signoff/core.toml judges the drawn cells on their
-extraction (ota1_gain, ota1_loop, int1_caps). The extracted int1_settle
-figures of section 2.2 come from `signoff sim` runs.
+extraction (ota1_gain, ota1_loop, int1_settle and int1_caps, section
+1.25).
 
 1.24 Reset length, VCMI and shorter DC runs
 -------------------------------------------
@@ -445,6 +481,28 @@ then alterparam and reset, then the quiet mode, and prints its figures by
 mode. With eight runs side by side the wall times were 20 min for
 int1_settle, 27 min for power, 29 min for mode_switch, 16 min for startup
 and 30.5 min for agree_fast.
+
+1.25 The drawn core in the whole loop
+------------------------------------
+
+signoff/core.toml now runs int1_settle as well, with ota1 and int1_sc
+from their extraction and the other blocks from their schematics, and
+judges every locked row of ota1 and int1_sc there as a core_ row with the
+locked limit. The schematics of the blocks around the core come in as
+plain subcircuits; xschem writes clkgen's port list on comment lines that
+begin with "*+", which the sed of layout/core.mk turns back into
+continuation lines.
+
+int1_settle on the extraction gave settle_fast 70.9, 65.0 and 75.1 ns and
+settle_quiet 193.8, 192.3 and 196.2 ns at tt, ss and ff (`signoff sim` of
+signoff/core.toml, about 16 minutes of wall time each with nine runs side
+by side). Both rows are met, but the quiet step takes twice the 97 to
+104 ns of the schematic (section 1.24), while the fast step takes 10 to
+20% longer. The cause of the quiet difference has not been analysed yet.
+
+The three extracted runs would leave five cores idle, so .ci/run starts
+signoff/core.toml in the background, runs signoff/modulator.toml beside
+it, and prints the core's report after.
 
 2 Attempts at missed limits
 ===========================
@@ -504,8 +562,10 @@ row with its figure.
 
 5. Record 4 applied to the design and every bench (section 1.24):
    settle_fast 52.7 ns at ss, 59.6 ns at tt and 66.5 ns at ff
-   (`signoff sim`, schematic). The row is met on the schematic; the
-   extracted cells were not rerun with it.
+   (`signoff sim`, schematic).
+6. Record 5 with ota1 and int1_sc extracted (section 1.25): 70.9 ns at
+   tt, 65.0 ns at ss and 75.1 ns at ff (`signoff sim` of
+   signoff/core.toml). The row is met on the extraction as well.
 
 2.3 Share of the input pair in the white noise (noise bench)
 ------------------------------------------------------------
@@ -523,7 +583,55 @@ row. The records are:
    extracted.
 
 noise_quiet is met at every corner. The pair's share and the 17 uVrms
-aim are not; the folding sinks and PMOS sources (gm/ID 10) give 15 and 17%
-at ff, and lowering their gm costs headroom at ss. signoff/pending lists
-it (ota1-noise-share).
+aim are not.
 
+A breakdown of the integrating-phase white noise by device at ff (the
+noise bench's .noise with per-device contributions, schematic, 17.647
+uVrms, flicker 1.536 uVrms) gives these shares: input pair MINP and MINN
+31.0%, PMOS sources MSP0 and MSN0 16.8%, fold sinks MFP0 and MFN0 15.1%,
+the switches and choppers of int1_sc about 25% (the resonator switch
+MRPP 5.1%, the input chopper MCIPS and MCINS 9.5%, the DAC switches
+MTSNN and MTSPN 5.3%, MRNN 1.6%, the output chopper about 1.6%), the
+boosters about 9% (input devices MAIP and MAIN 5.4%, level shifters 1.5%,
+MAP and MAN 1.4%, MLSI 0.7%) and the cascodes 3.7%. A share of 55% needs
+the noise of everything but the pair cut by 63%. The sources and sinks
+give 32% of the total, and lowering their gm at the same current raises
+their saturation voltage, which the output swing cannot spare (section
+2.4), and 25% is in switches whose resistance sets the settling. The
+aim is therefore not reachable by resizing the sinks and sources alone,
+and signoff/pending lists it (ota1-noise-share).
+
+2.4 Gain of the first OTA at ff, 85 C and 1.08 V (ota1_gain.gain_fast_db)
+--------------------------------------------------------------------------
+
+The least DC gain over the +-0.4 V output swing must be at least 55 dB.
+At the ff_hot_low crossing it is 51.4 dB in the fast mode and 55.5 dB in
+the quiet mode (section 1.21). Each attempt below changed a copy of the
+ota1 netlist and ran a copy of the ota1_gain deck in ngspice (scratch
+decks, schematic); figures are fast / quiet at ff_hot_low unless named.
+
+1. Booster level shifters MLSP and MLSN 2.5 um wide instead of 10 um,
+   which lowers the fold node by about 70 mV: 53.90 / 57.69 dB; at ss
+   64.88 / 69.10, tt 67.11 / 70.39, ff 68.43 / 68.32 and ss_cold_high
+   69.48 / 73.51 dB.
+2. Level shifters 2 um by 2 um: 53.11 / 56.98 dB, and 63.44 dB at ss
+   with the fold node at 0.118 V.
+3. Booster input device MAP 2 um wide: fold node 0.02 to 0.09 V over the
+   corners, too low for the sinks; gain not measured. MAP 12 or 24 um
+   long: fold node 0.30 to 0.51 V, gain worse.
+4. Attempt 1 with the NMOS cascodes 0.5 um long: 53.83 / 57.44 dB; with
+   them 160 um wide instead: 53.50 / 56.24 dB; 0.5 um long without
+   attempt 1: 52.78 / 56.15 dB.
+5. PMOS cascodes MCPP and MCPN twice as wide: 51.40 / 55.43 dB; with
+   attempt 1: 53.46 / 57.47 dB.
+
+The best, attempt 1, leaves the fast mode 1.1 dB short and was not kept.
+Moving the fold node trades the low side against the high side: at 1.08 V
+and 85 C the cascoded folded stage needs about 0.38 V below and 0.356 V
+above a +-0.4 V differential swing about VCM (section 1.21), and only
+0.344 and 0.336 V are there. Either side can be won only by lower
+saturation voltages in the sources and sinks, that is a higher gm/ID at
+the same current, which raises their share of the white noise (section
+2.3), or by a lower swing, which the loop's x1 needs. The design is
+unchanged, and signoff/pending lists the row with its figure
+(ota1-gain-ff-hot-low). The crossings are outside CI.

@@ -28,8 +28,8 @@ The block rows are given in the following table.
 | ota_pm_fast / quiet (p2) | at least 60 deg | 82.9 / 82.8 | ff | extracted, `signoff run signoff/core.toml` |
 | ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 69.5 / 73.9 | ss | extracted, `signoff run signoff/core.toml` |
 | cm_pm_ota1 | at least 45 deg | 76.3 | ss | extracted, `signoff run signoff/core.toml` |
-| settle_fast | at most 80 ns | 66.5 | ff | schematic, `signoff sim` of int1_settle with 24 reset clocks and the 12 kOhm VCMI; 59.6 at tt and 52.7 at ss (same runs); not rerun extracted on this state |
-| settle_quiet | at most 320 ns | 103.7 | ff | schematic, `signoff sim` of int1_settle with 24 reset clocks; 97.1 at tt and 101.9 at ss (same runs) |
+| settle_fast | at most 80 ns | 66.5 | ff | schematic, `signoff sim` of int1_settle with 24 reset clocks and the 12 kOhm VCMI; 59.6 at tt and 52.7 at ss (same runs); extracted 75.1 at ff, 70.9 at tt, 65.0 at ss (`signoff sim` of signoff/core.toml) |
+| settle_quiet | at most 320 ns | 103.7 | ff | schematic, `signoff sim` of int1_settle with 24 reset clocks; 97.1 at tt and 101.9 at ss (same runs); extracted 196.2 at ff, 193.8 at tt, 192.3 at ss (`signoff sim` of signoff/core.toml) |
 | comparator_offset (20 samples) | at most 20 mV | 10.25 | ff | schematic, `signoff sim` of comparator_offset |
 | ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00033 | ss | schematic, `signoff sim` of ota1_offset; raw offset 2.86 mV |
 | clock_gap / clock_gap_max | 1 to 3 ns | 1.646 / 2.213 | ff / ss | schematic, `signoff sim` of clkgen_phases |
@@ -105,7 +105,7 @@ Every leaf cell is an xschem schematic in xschem/, kept by hand with the reason 
 
 The schematic netlists are made by `make netlist` into build/netlist/. Cells that are not drawn carry junction areas and estimated wire loads: the kit's MOS model computes the source and drain areas of a pre-layout device from its width and finger count, and cap_cpara devices (model cparasitic) load every internal net with 1 fF a device terminal and at least 2 fF. Nets between cells get their loads in the SPICE levels.
 
-ota1 and int1_sc are drawn by layout/core.tcl and layout/int1_sc.tcl in Magic. The input pair is one interdigitated device with dummies at both ends, matched pairs sit side by side in the same orientation, and Cs and Ci of both sides form one common-centroid array of twelve 1 pF units inside a ring of dummies. `make core` draws them and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows on the extraction), and signoff simulates both cells from their extraction in every bench of signoff/modulator.toml. layout/core.png shows the two cells.
+ota1 and int1_sc are drawn by layout/core.tcl and layout/int1_sc.tcl in Magic. The input pair is one interdigitated device with dummies at both ends, matched pairs sit side by side in the same orientation, and Cs and Ci of both sides form one common-centroid array of twelve 1 pF units inside a ring of dummies. `make core` draws them and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows on the extraction), signoff/core.toml simulates both cells from their extraction in ota1_gain, ota1_loop, int1_settle and int1_caps, with the other blocks from their schematics, while the whole-modulator benches of signoff/modulator.toml take their schematics with estimated wire loads (design notes, sections 1.23 and 1.25). layout/core.png shows the two cells.
 
 ## 5 Sizing of the first OTA
 
@@ -135,12 +135,12 @@ The CPU time of the benches was measured in `signoff sim` runs on a machine that
 |---|---|---|
 | ota1_gain, ota1_loop, ota2_loop, noise, ota1_offset, comparator_offset | 3 corners, the offsets 20 samples each | under 1 min; offsets 6 s a sample |
 | clkgen_phases | 3 | about 2 min (8.7 min with the former 50 ps step limit) |
-| int1_settle | 3 | about 20 min wall, eight runs side by side (one rig, fast then quiet mode) |
+| int1_settle | 3, and 3 extracted in signoff/core.toml | about 20 min wall, eight runs side by side (one rig, fast then quiet mode); extracted about 16 min wall, nine side by side |
 | startup | 3 | about 16 min wall, eight runs side by side (49 quiet clocks) |
 | agree_fast, agree_quiet, modulator_tt (4 runs), power | 3, 3, 1, 1 | 111 clocks a DC level; agree_fast at tt 30.5 min wall and power at tt (45 clocks of each mode in turn) 27 min, eight runs side by side |
 | mode_switch | 3 | about 29 min wall, eight runs side by side (28 quiet and 62 fast clocks) |
 
-The last whole CI run that landed took 6821 s (114 min), with 200-clock DC levels and 8 reset clocks. Since then the DC window is a sinc3 of 24 after 16 dropped bits (at most 0.16% FS of error on the ideal loop, design notes section 1.24), every DC run is 111 clocks with the 24 reset clocks, and int1_settle and power run one rig in each mode in turn instead of two side by side. mode_switch is back in CI with its row. No whole CI run of this state was made, so its wall time is not known; from the wall times above, eight side by side, it is estimated at 60 to 80 minutes. The 25-minute aim is not met: a whole-modulator clock costs 8 to 10 CPU-s at tt, most of it in the 4 ns after each clock edge and mostly in clkgen (design notes, section 1.23), and CI holds 19 whole-modulator runs of 45 to 111 clocks.
+The CI run of the last landing (commit 8804711: 24 reset clocks, DC runs of 111 clocks, one rig a mode in int1_settle and power, mode_switch in CI) passed in 4936 s (82 min) of wall time on 8 cores; its per-bench figures are not on record. Since then signoff/core.toml also runs int1_settle on the extraction, and .ci/run runs it beside signoff/modulator.toml. The 25-minute aim is not met. A whole-modulator clock costs 8 to 10 CPU-s at tt, most of it in the 4 ns after each clock edge and mostly in clkgen (design notes, section 1.23), and CI holds 19 whole-modulator runs of 45 to 111 clocks, about 1900 clocks or 4.5 to 5.5 CPU-hours, which is 34 to 41 minutes on 8 cores with none idle. The longest runs (agree and mode_switch, about 30 minutes each eight side by side) and the hand-over between the core and the modulator configurations add the rest. Looser tolerances halve the cost a clock but stopped the quiet runs on a time step too small (design notes, section 1.23), so the best figure stands at 82 minutes.
 
 ## 7 Open items
 
