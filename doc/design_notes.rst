@@ -504,6 +504,36 @@ The three extracted runs would leave five cores idle, so .ci/run starts
 signoff/core.toml in the background, runs signoff/modulator.toml beside
 it, and prints the core's report after.
 
+1.26 The whole CI run of the drawn core beside the modulator
+-------------------------------------------------------------
+
+.ci/run on a clean clone of commit 1685c69 with an empty HOME passed in
+3338 s of wall time (417 CPU-minutes on 8 cores). signoff/core.toml gave
+SIGNOFF PASS with the extracted int1_settle at the figures of section 1.25
+to the tenth of a nanosecond; signoff/modulator.toml gave SIGNOFF OPEN,
+with only the rows of signoff/pending failing.
+
+Its DC-level figures at +50% input, the first at ss and ff (schematic):
+
+===========  ==========  ==========  ==========
+Row          tt          ss          ff
+===========  ==========  ==========  ==========
+quiet        0.817% FS   0.897% FS   0.058% FS
+fast         0.919% FS   0.984% FS   0.058% FS
+===========  ==========  ==========  ==========
+
+modulator_tt read 0.962% FS at tt, the worst of its four levels: -311.5
+and -310.7 mV at -50% input (fast, quiet) and -0.35 and -0.17 mV at 0.
+With +311.0 mV at +50% (agree_fast, tt), the error is a gain of about
+1.037 on the ideal 300 mV, symmetrical in sign, with an offset under
+0.4 mV; at ff the gain is within the window's own error (section 1.24).
+A gain error points to the ratio of input charge to reference charge at
+tt and ss, or to a transient after the reset that scales with the input,
+rather than to an offset, which would move all three levels one way. Its cause has not been analysed; the 200-clock runs
+before the 24 reset clocks and the 12 kOhm VCMI read within 0.05% FS at
+tt. The agreement rows of the next stage will have to either model it or
+remove it.
+
 2 Attempts at missed limits
 ===========================
 

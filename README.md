@@ -16,39 +16,40 @@ CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CH, RST, AR
 
 ## 1 Results
 
-The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run: `signoff sim` of one bench at one corner, or `signoff run signoff/core.toml` for the drawn core, and says whether it is from the schematic or from the extraction of ota1 and int1_sc. No whole CI run of this state of the design finished before these figures were written. The unfinished whole run is a run of .ci/run on a clean clone of the same circuit, before the quiet-mode decks took a 4 ns step limit and int1_settle a 2 ns one; the figures of its finished benches are quoted. The stopped whole run is an earlier run of .ci/run on a clean clone in which every bench simulated ota1 and int1_sc from their extraction; it was stopped after its agree runs had ended at their 60-minute limit without a result.
+The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run and says whether it is from the schematic or from the extraction of ota1 and int1_sc. "The CI run" is the run of .ci/run on a clean clone of commit 1685c69 with an empty HOME (2026-12-23, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/modulator.toml, with only signoff/pending rows failing); the commits after it change documents only and were not run through CI again.
 
 The block rows are given in the following table.
 
 | Row | Limit | Worst | Where | Source and run |
 |---|---|---|---|---|
-| noise_quiet (.noise estimate) | at most 20 µVrms | 17.66 | ff | schematic, `signoff sim` of noise; 17.81 extracted |
-| flicker_quiet (.noise estimate, chopped) | at most 5 µVrms | 1.54 | ff | schematic, `signoff sim` of noise; 1.50 extracted |
-| ota_gain_fast / quiet | at least 55 dB | 67.54 / 71.03 | ss | extracted, `signoff run signoff/core.toml` (fast) and the stopped whole run (quiet) |
-| ota_pm_fast / quiet (p2) | at least 60 deg | 82.9 / 82.8 | ff | extracted, `signoff run signoff/core.toml` |
-| ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 69.5 / 73.9 | ss | extracted, `signoff run signoff/core.toml` |
-| cm_pm_ota1 | at least 45 deg | 76.3 | ss | extracted, `signoff run signoff/core.toml` |
-| settle_fast | at most 80 ns | 66.5 | ff | schematic, `signoff sim` of int1_settle with 24 reset clocks and the 12 kOhm VCMI; 59.6 at tt and 52.7 at ss (same runs); extracted 75.1 at ff, 70.9 at tt, 65.0 at ss (`signoff sim` of signoff/core.toml) |
-| settle_quiet | at most 320 ns | 103.7 | ff | schematic, `signoff sim` of int1_settle with 24 reset clocks; 97.1 at tt and 101.9 at ss (same runs); extracted 196.2 at ff, 193.8 at tt, 192.3 at ss (`signoff sim` of signoff/core.toml) |
-| comparator_offset (20 samples) | at most 20 mV | 10.25 | ff | schematic, `signoff sim` of comparator_offset |
-| ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00033 | ss | schematic, `signoff sim` of ota1_offset; raw offset 2.86 mV |
-| clock_gap / clock_gap_max | 1 to 3 ns | 1.646 / 2.213 | ff / ss | schematic, `signoff sim` of clkgen_phases |
-| clock_lead / clock_lead_max | 0.5 to 1 ns | 0.638 / 0.846 | ff / ss | schematic, `signoff sim` of clkgen_phases |
-| clock_chop | at least 0 ns | 0.641 | ff | schematic, `signoff sim` of clkgen_phases |
-| int1_cs_ci_ratio | at most 1% | 0.143 | ff | extracted, `signoff run signoff/core.toml` |
+| noise_quiet (.noise estimate) | at most 20 µVrms | 17.65 | ff | schematic, the CI run; 17.81 extracted (`signoff sim` of signoff/core.toml) |
+| flicker_quiet (.noise estimate, chopped) | at most 5 µVrms | 1.54 | ff | schematic, the CI run; 1.50 extracted (`signoff sim` of signoff/core.toml) |
+| ota_gain_fast / quiet | at least 55 dB | 67.55 / 71.03 | ss | extracted, signoff/core.toml in the CI run |
+| ota_pm_fast / quiet (p2) | at least 60 deg | 82.9 / 82.8 | ff | extracted, signoff/core.toml in the CI run |
+| ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 69.4 / 73.9 | ss | extracted, signoff/core.toml in the CI run |
+| cm_pm_ota1 | at least 45 deg | 76.3 | ss | extracted, signoff/core.toml in the CI run |
+| settle_fast | at most 80 ns | 75.1 | ff | extracted, signoff/core.toml in the CI run (65.0 to 75.1); schematic 52.7 to 66.5 in the same run |
+| settle_quiet | at most 320 ns | 196.2 | ff | extracted, signoff/core.toml in the CI run (192.3 to 196.2); schematic 97.1 to 103.7 in the same run |
+| comparator_offset (20 samples) | at most 20 mV | 10.25 | ff | schematic, the CI run |
+| ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00032 | ss | schematic, the CI run; raw offset 2.86 mV (`signoff sim` of ota1_offset) |
+| clock_gap / clock_gap_max | 1 to 3 ns | 1.646 / 2.213 | ff / ss | schematic, the CI run |
+| clock_lead / clock_lead_max | 0.5 to 1 ns | 0.638 / 0.846 | ff / ss | schematic, the CI run |
+| clock_chop | at least 0 ns | 0.641 | ff | schematic, the CI run |
+| int1_cs_ci_ratio | at most 1% | 0.143 | ff | extracted, signoff/core.toml in the CI run |
 
-The drawn core passes the kit's DRC and netgen LVS (`signoff run signoff/core.toml`, SIGNOFF PASS). ota1 takes 17,221 µm² and int1_sc 42,415 µm². The extracted resonator units are 2.1 to 2.5 times their drawn value, which signoff/pending lists.
+The drawn core passes the kit's DRC and netgen LVS (signoff/core.toml in the CI run, SIGNOFF PASS). ota1 takes 17,221 µm² and int1_sc 42,415 µm². The extracted resonator units are 2.1 to 2.5 times their drawn value, which signoff/pending lists.
 
 The whole-circuit rows are given in the following table.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| startup | at most 16 clocks | 7 at ff (5 at tt and ss) | schematic, `signoff sim` of startup |
-| startup_sum | at most 20 mV | 15.0 at ff (11.2 at tt, 11.3 at ss) | schematic, `signoff sim` of startup |
-| mode_switch_settle (project row) | at most 9 us | 3.90 at ss (2.54 at tt) | schematic, `signoff sim` of mode_switch; not run at ff |
-| power_fast / power_quiet | at most 0.6 / 0.2 mW | 0.457 / 0.164 | tt | schematic, `signoff sim` of power |
-| modulator_fast | at most 2% FS | 0.92 at tt (311.0 mV at +50%) | schematic, `signoff sim` of agree_fast with the 70-bit sinc3 window; ss and ff not run |
-| modulator_quiet, modulator_tt | at most 2% FS | not measured on this state of the design | |
+| startup | at most 16 clocks | 7 at ff (5 at tt and ss) | schematic, the CI run |
+| startup_sum | at most 20 mV | 14.7 at ff (9.8 at tt, 7.5 at ss) | schematic, the CI run |
+| mode_switch_settle (project row) | at most 9 us | 3.90 at ss (2.54 at tt, 2.34 at ff) | schematic, the CI run |
+| power_fast / power_quiet | at most 0.6 / 0.2 mW | 0.457 / 0.164 at tt | schematic, the CI run |
+| modulator_fast | at most 2% FS | 0.98 at ss (0.92 at tt, 0.06 at ff) | schematic, agree_fast in the CI run, +50% input |
+| modulator_quiet | at most 2% FS | 0.90 at ss (0.82 at tt, 0.06 at ff) | schematic, agree_quiet in the CI run, +50% input |
+| modulator_tt | at most 2% FS | 0.96 at tt | schematic, modulator_tt in the CI run, 0 and -50% input in both modes |
 
 A whole fast-mode run at +50% input of 64 clocks after the reset gave a ones density of exactly 0.75 at tt (schematic, a scratch `signoff sim` deck), as the loop requires.
 
@@ -140,7 +141,7 @@ The CPU time of the benches was measured in `signoff sim` runs on a machine that
 | agree_fast, agree_quiet, modulator_tt (4 runs), power | 3, 3, 1, 1 | 111 clocks a DC level; agree_fast at tt 30.5 min wall and power at tt (45 clocks of each mode in turn) 27 min, eight runs side by side |
 | mode_switch | 3 | about 29 min wall, eight runs side by side (28 quiet and 62 fast clocks) |
 
-The CI run of the last landing (commit 8804711: 24 reset clocks, DC runs of 111 clocks, one rig a mode in int1_settle and power, mode_switch in CI) passed in 4936 s (82 min) of wall time on 8 cores; its per-bench figures are not on record. Since then signoff/core.toml also runs int1_settle on the extraction, and .ci/run runs it beside signoff/modulator.toml. The 25-minute aim is not met. A whole-modulator clock costs 8 to 10 CPU-s at tt, most of it in the 4 ns after each clock edge and mostly in clkgen (design notes, section 1.23), and CI holds 19 whole-modulator runs of 45 to 111 clocks, about 1900 clocks or 4.5 to 5.5 CPU-hours, which is 34 to 41 minutes on 8 cores with none idle. The longest runs (agree and mode_switch, about 30 minutes each eight side by side) and the hand-over between the core and the modulator configurations add the rest. Looser tolerances halve the cost a clock but stopped the quiet runs on a time step too small (design notes, section 1.23), so the best figure stands at 82 minutes.
+The CI run (commit 1685c69, clean clone, empty HOME, 8 cores) took 3338 s (55.6 min) of wall time and 417 CPU-minutes, so the cores were busy 94% of the time. signoff/core.toml passed, its spec section taking 1426 s, while signoff/modulator.toml ran beside it and took 3271 s in its spec section. The CI run of the landing before (commit 8804711, the two configurations one after the other) took 4936 s (82 min). The 25-minute aim is not met, and this is the best figure. A whole-modulator clock costs 8 to 10 CPU-s at tt, most of it in the 4 ns after each clock edge and mostly in clkgen (design notes, section 1.23). CI holds 19 whole-modulator runs of 45 to 111 clocks, about 1900 clocks or 4.5 to 5.5 CPU-hours, plus the three extracted int1_settle runs of signoff/core.toml, which cost about half as much again a clock; 417 CPU-minutes on 8 cores cannot take less than 52 minutes. Looser tolerances halve the cost a clock but stopped the quiet runs on a time step too small (design notes, section 1.23). Meeting 25 minutes needs fewer transistor clocks in CI.
 
 ## 7 Open items
 
