@@ -22,8 +22,8 @@ The block rows are given in the following table.
 
 | Row | Limit | Worst | Where | Source and run |
 |---|---|---|---|---|
-| noise_quiet (.noise estimate) | at most 20 µVrms | 17.65 | ff | schematic, the CI run; 17.81 extracted (`signoff sim` of signoff/core.toml) |
-| flicker_quiet (.noise estimate, chopped) | at most 5 µVrms | 1.54 | ff | schematic, the CI run; 1.50 extracted (`signoff sim` of signoff/core.toml) |
+| noise_quiet (.noise estimate) | at most 20 µVrms | 17.65 | ff | schematic, the CI run; 17.81 extracted, an earlier `signoff sim` of noise when signoff/modulator.toml took ota1 and int1_sc from their extraction (design notes, section 1.16) |
+| flicker_quiet (.noise estimate, chopped) | at most 5 µVrms | 1.54 | ff | schematic, the CI run; 1.50 extracted, from the same earlier `signoff sim` of noise (design notes, section 1.17) |
 | ota_gain_fast / quiet | at least 55 dB | 67.55 / 71.03 | ss | extracted, signoff/core.toml in the CI run |
 | ota_pm_fast / quiet (p2) | at least 60 deg | 82.9 / 82.8 | ff | extracted, signoff/core.toml in the CI run |
 | ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 69.4 / 73.9 | ss | extracted, signoff/core.toml in the CI run |
