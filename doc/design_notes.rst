@@ -511,7 +511,11 @@ it, and prints the core's report after.
 3338 s of wall time (417 CPU-minutes on 8 cores). signoff/core.toml gave
 SIGNOFF PASS with the extracted int1_settle at the figures of section 1.25
 to the tenth of a nanosecond; signoff/modulator.toml gave SIGNOFF OPEN,
-with only the rows of signoff/pending failing.
+with only the rows of signoff/pending failing. A second CI run, of commit
+b47a565 (the same circuit and benches), gave the same figure for each row
+that the README quotes, in 3850 s and 472 CPU-minutes, with the CPU time
+of every ngspice run read from ps by scripts/cpu_watch.sh; the README
+lists it by bench.
 
 Its DC-level figures at +50% input, the first at ss and ff (schematic):
 

@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------
 # signoff's logs do not hold the CPU time of a run, so this polls ps every 5 s
 # beside a sign-off and keeps the last CPU time that it saw for each process;
-# a figure is low by at most the 5 s between polls.
+# a figure is low by at most the 5 s between polls, and a run that ends within
+# 5 s may not be seen at all.
 #
 #   scripts/cpu_watch.sh watch FILE   poll until killed, appending to FILE
 #   scripts/cpu_watch.sh sum FILE     CPU time and runs per bench, heaviest first
@@ -17,9 +18,13 @@ watch)
         sleep 5
     done ;;
 sum)
-    # Each run has its own deck, .../CONFIG/spec/BENCH/CORNER/DECK.sp, which
-    # names its configuration and bench.
-    awk '{ deck = ""
+    # Each run has its own deck, .../CONFIG/spec/BENCH/CORNER/DECK.sp, or
+    # .../CONFIG/faults/FAULT/run/spec/BENCH/CORNER/DECK.sp for a planted
+    # fault, which names its configuration, fault and bench.
+    # A run that has ended but not been reaped shows as [ngspice] with no
+    # deck; its CPU time was read while it ran.
+    awk '$3 == "[ngspice]" { next }
+         { deck = ""
            for (i = 3; i <= NF; i++) if ($i ~ /\/spec\/.*\.sp$/) deck = $i
            if (deck == "") { print "cpu_watch: no deck in: " $0 > "/dev/stderr"; bad = 1; next }
            cpu[deck] = $2 }
@@ -28,6 +33,7 @@ sum)
            for (d in cpu) {
              n = split(d, part, "/")
              bench = part[n - 4] "/" part[n - 2]
+             if (part[n - 6] == "faults") bench = part[n - 7] "/" part[n - 5] "/" part[n - 2]
              total[bench] += cpu[d]; runs[bench]++
              if (cpu[d] > most[bench]) most[bench] = cpu[d]
            }

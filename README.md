@@ -16,7 +16,7 @@ CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CH, RST, AR
 
 ## 1 Results
 
-The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run and says whether it is from the schematic or from the extraction of ota1 and int1_sc. "The CI run" is the run of .ci/run on a clean clone of commit 1685c69 with an empty HOME (2026-12-23, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/modulator.toml, with only signoff/pending rows failing); the commits after it change documents only and were not run through CI again.
+The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run and says whether it is from the schematic or from the extraction of ota1 and int1_sc. "The CI run" is the run of .ci/run on a clean clone of commit b47a565 with an empty HOME (2026-12-23, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/modulator.toml, with only signoff/pending rows failing); an earlier CI run of commit 1685c69, the same circuit and benches, gave the same figure for every row quoted here. The commits after b47a565 change documents and scripts/cpu_watch.sh only and were not run through CI again.
 
 The block rows are given in the following table.
 
@@ -130,18 +130,28 @@ On a fresh machine the main job and the tests are run as follows. Each command b
 
 `make modulator` prints the DC level of the whole modulator at +50% input. .ci/run installs the Debian packages, runs `make test` and then `signoff run` on signoff/core.toml and signoff/modulator.toml, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`. Outside CI, `make crossings` runs each block's shortest bench at the crossed corners, and `make regress` reruns the transients that once stopped on a time step too small.
 
-The CPU time of the benches was measured in `signoff sim` runs on a machine that ran other simulations at the same time, so it is high by up to a factor of 1.5. It is given in the following table for one corner.
+The CPU time of each bench is given in the following table. It comes from the CI run: scripts/cpu_watch.sh read the CPU time of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed, as some mismatch samples and one int1_caps run were). All runs are schematic except those of signoff/core.toml, which take ota1 and int1_sc from their extraction.
 
-| Bench | Runs | CPU time each |
-|---|---|---|
-| ota1_gain, ota1_loop, ota2_loop, noise, ota1_offset, comparator_offset | 3 corners, the offsets 20 samples each | under 1 min; offsets 6 s a sample |
-| clkgen_phases | 3 | about 2 min (8.7 min with the former 50 ps step limit) |
-| int1_settle | 3, and 3 extracted in signoff/core.toml | about 20 min wall, eight runs side by side (one rig, fast then quiet mode); extracted about 16 min wall, nine side by side |
-| startup | 3 | about 16 min wall, eight runs side by side (49 quiet clocks) |
-| agree_fast, agree_quiet, modulator_tt (4 runs), power | 3, 3, 1, 1 | 111 clocks a DC level; agree_fast at tt 30.5 min wall and power at tt (45 clocks of each mode in turn) 27 min, eight runs side by side |
-| mode_switch | 3 | about 29 min wall, eight runs side by side (28 quiet and 62 fast clocks) |
+| Configuration / bench | Runs | CPU-min, all runs | CPU-min, longest run |
+|---|---|---|---|
+| modulator / modulator_tt (0 and -50%, both modes, 111 clocks each) | 4 | 99.3 | 26.1 |
+| modulator / agree_quiet (+50%, 111 clocks) | 3 | 69.8 | 24.0 |
+| modulator / agree_fast (+50%, 111 clocks) | 3 | 65.2 | 22.1 |
+| modulator / mode_switch (28 quiet and 62 fast clocks) | 3 | 61.7 | 21.5 |
+| core / int1_settle (extracted) | 3 | 52.0 | 18.1 |
+| modulator / int1_settle | 3 | 38.4 | 13.3 |
+| modulator / startup (49 quiet clocks) | 3 | 33.5 | 11.6 |
+| modulator / power (45 clocks of each mode in turn) | 1 | 20.9 | 20.9 |
+| modulator / clkgen_phases | 3 | 6.3 | 2.4 |
+| modulator / comparator_decide | 3 | 5.3 | 1.9 |
+| modulator / ota1_offset (20 samples a corner) | 39 seen | 2.2 | 0.2 |
+| modulator / comparator_offset (20 samples a corner), and again in the planted comparator fault | 58 and 54 seen | 2.0 and 2.1 | 0.1 |
+| core / ota1_gain, ota1_loop (extracted) | 3 each | 1.4, 1.1 | 0.5 |
+| modulator / noise, ota1_gain, ota1_loop, ota2_loop | 3 each | 0.8, 0.3, 0.3, 0.3 | 0.3 |
 
-The CI run (commit 1685c69, clean clone, empty HOME, 8 cores) took 3338 s (55.6 min) of wall time and 417 CPU-minutes, so the cores were busy 94% of the time. signoff/core.toml passed, its spec section taking 1426 s, while signoff/modulator.toml ran beside it and took 3271 s in its spec section. The CI run of the landing before (commit 8804711, the two configurations one after the other) took 4936 s (82 min). The 25-minute aim is not met, and this is the best figure. A whole-modulator clock costs 8 to 10 CPU-s at tt, most of it in the 4 ns after each clock edge and mostly in clkgen (design notes, section 1.23). CI holds 19 whole-modulator runs of 45 to 111 clocks, about 1900 clocks or 4.5 to 5.5 CPU-hours, plus the three extracted int1_settle runs of signoff/core.toml, which cost about half as much again a clock; 417 CPU-minutes on 8 cores cannot take less than 52 minutes. Looser tolerances halve the cost a clock but stopped the quiet runs on a time step too small (design notes, section 1.23). Meeting 25 minutes needs fewer transistor clocks in CI.
+The ngspice runs add up to 463 CPU-minutes. A whole-modulator clock takes 600 accepted and 223 rejected time points in the fast mode with the 2 ns step limit, and 700 and 229 in the quiet mode with the 4 ns limit (design notes, section 1.23: a 48-clock run at tt, schematic, ngspice alone, read with rusage).
+
+The CI run (commit b47a565, clean clone, empty HOME, 8 cores) took 3850 s (64.2 min) of wall time and 472 CPU-minutes. signoff/core.toml passed, its spec section taking 1506 s, while signoff/modulator.toml ran beside it and took 3774 s in its spec section. An earlier CI run of commit 1685c69, the same circuit and benches, gave the same figure for every row quoted here in 3338 s (55.6 min) and 417 CPU-minutes; the CI run of the landing before (commit 8804711, the two configurations one after the other) took 4936 s (82 min). The 25-minute aim is not met, and 55.6 minutes is the best figure. A whole-modulator clock costs 8 to 10 CPU-s at tt with ngspice alone, most of it in the 4 ns after each clock edge and mostly in clkgen (design notes, section 1.23), and 12 to 14 CPU-s in the CI run, eight runs side by side (the longest agree and modulator_tt runs over their 111 clocks); the whole-modulator benches above take 440 of the 463 CPU-minutes, which 8 cores cannot run in less than 55 minutes. Looser tolerances halve the cost a clock but stopped the quiet runs on a time step too small (design notes, section 1.23). Meeting 25 minutes needs fewer transistor clocks in CI.
 
 ## 7 Open items
 
