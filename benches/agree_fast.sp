@@ -6,7 +6,7 @@
 .param fclk=5.12e6
 xrig clk bit vdda rig fast=1 fclk={fclk} vin=0.3
 
-.tran 10n 22.7u 0 2n uic
+.tran 10n 43.4u 0 2n uic
 .save v(clk) v(bit)
 
 .control

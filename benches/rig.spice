@@ -7,14 +7,14 @@
 * The latches make the operating point fail, so every run starts from 0 V
 * (tran with uic) and the supplies ramp in 1 us (refs.spice). The clock
 * starts once they are up, and RST_N is held low for nrst running clocks, as
-* the datasheet requires (24), then released within p2. The decks stop
-* after the 110th decision, the last that measure.dclevel reads after
-* --skip 24 (16 dropped and a sinc3 window of 70). The input comes from a
+* the datasheet requires (24), then released within p2. The DC decks stop
+* one clock after the 216th decision, the last that measure.dclevel reads
+* after --skip 24 (32 dropped and a sinc3 window of 160). The input comes from a
 * 100 ohm driver. Every deck on this rig limits the time step, to 2 ns in
 * the fast mode and 4 ns in the quiet mode: runs whose steps grew to 20 ns
 * between clock edges stopped on a rising edge with a time step too small
 * (doc/design_notes.rst, sections 1.11 and 1.23).
-.subckt rig CLK BIT VDDA params: fast=0 fclk=1.28e6 vin=0 nclk=112 nrst=24 tramp=1u
+.subckt rig CLK BIT VDDA params: fast=0 fclk=1.28e6 vin=0 nclk=218 nrst=24 tramp=1u
 xref  VDDA vddd vcm vrefp vrefn ibias refs tramp={tramp}
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2+vin/2})
 rinp  inp0  vinp  100

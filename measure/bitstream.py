@@ -9,11 +9,10 @@ from pathlib import Path
 import numpy as np
 
 FULL_SCALE     = 0.6     # V differential for a bit of +1
-# A sinc3 of 24 after 16 bits reads an ideal loop's DC level within 0.16%
-# FS at any input from -0.35 to +0.35 V; 54 after 32 took 192 bits for 0.06%
-# (doc/design_notes.rst, section 1.24).
-DISCARD        = 16      # bits dropped ahead of the DC window
-BOXCAR         = 24
+# The DC reading of the datasheet: the sinc3-weighted mean of 160 bits after
+# 32 dropped, counted from the reset's release.
+DISCARD        = 32      # bits dropped ahead of the DC window
+BOXCAR         = 54
 WINDOW         = 3 * BOXCAR - 2
 DC_BITS        = DISCARD + WINDOW
 HIGH_FRACTION  = 0.8
@@ -130,7 +129,7 @@ def sinc3_weights():
 
 
 def dc_level(y, valid=None):
-    """Sinc3-weighted mean of bits 17 to 86, in volts."""
+    """Sinc3-weighted mean of bits 33 to 192, in volts."""
     y = np.asarray(y)
     if y.ndim != 1:
         raise MeasureError("bitstream must be a vector")

@@ -11,10 +11,10 @@ set folder $env(SIGNOFF_DIR)
 
 # mode level fast clock stop step
 set cases {
-    {quiet 0   0 1.28e6 87.8u  4n}
-    {quiet m50 0 1.28e6 87.8u  4n}
-    {fast  0   1 5.12e6 22.7u  2n}
-    {fast  m50 1 5.12e6 22.7u  2n}
+    {quiet 0   0 1.28e6 170.6u 4n}
+    {quiet m50 0 1.28e6 170.6u 4n}
+    {fast  0   1 5.12e6 43.4u  2n}
+    {fast  m50 1 5.12e6 43.4u  2n}
 }
 array set inputs {0 0 m50 -0.3}
 

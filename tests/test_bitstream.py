@@ -20,14 +20,14 @@ from measure.bitstream import (
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-# Number of ways three integers in 0..23 add up to m, over 24^3
+# Number of ways three integers in 0..53 add up to m, over 54^3
 def sinc3_weight(m):
     count = math.comb(m + 2, 2)
-    if m >= 24:
-        count -= 3 * math.comb(m - 22, 2)
-    if m >= 48:
-        count += 3 * math.comb(m - 46, 2)
-    return count / 24 ** 3
+    if m >= 54:
+        count -= 3 * math.comb(m - 52, 2)
+    if m >= 108:
+        count += 3 * math.comb(m - 106, 2)
+    return count / 54 ** 3
 
 
 # ==============================================================================
@@ -108,56 +108,56 @@ def test_sample_bits_scales_with_supply(tmp_path, write_wrdata):
 
 def test_sinc3_weights():
     weights = sinc3_weights()
-    assert len(weights) == 70
-    expected = [sinc3_weight(m) for m in range(70)]
+    assert len(weights) == 160
+    expected = [sinc3_weight(m) for m in range(160)]
     assert weights == pytest.approx(expected, abs=1e-15)
-    assert weights.max() == pytest.approx(432 / 13824)
+    assert weights.max() == pytest.approx(2187 / 157464)
 
 
 def test_dc_level_full_scale():
-    assert dc_level(np.ones(86, dtype=int)) == pytest.approx(0.6)
-    assert dc_level(-np.ones(86, dtype=int)) == pytest.approx(-0.6)
+    assert dc_level(np.ones(192, dtype=int)) == pytest.approx(0.6)
+    assert dc_level(-np.ones(192, dtype=int)) == pytest.approx(-0.6)
 
 
-def test_dc_level_window_is_bits_17_to_86():
+def test_dc_level_window_is_bits_33_to_192():
     y = -np.ones(400, dtype=int)
-    y[16:86] = 1
+    y[32:192] = 1
     assert dc_level(y) == pytest.approx(0.6, abs=1e-12)
 
 
 def test_dc_level_weighting():
-    y = np.ones(86, dtype=int)
-    y[16:16 + 24] = -1
-    expected = 0.6 * (1 - 2 * math.comb(26, 3) / 24 ** 3)
+    y = np.ones(192, dtype=int)
+    y[32:32 + 54] = -1
+    expected = 0.6 * (1 - 2 * math.comb(56, 3) / 54 ** 3)
     assert dc_level(y) == pytest.approx(expected, abs=1e-12)
 
-    y = np.ones(86, dtype=int)
-    y[16 + 34] = -1
-    assert dc_level(y) == pytest.approx(0.6 * (1 - 2 * 432 / 13824), abs=1e-12)
+    y = np.ones(192, dtype=int)
+    y[32 + 79] = -1
+    assert dc_level(y) == pytest.approx(0.6 * (1 - 2 * 2187 / 157464), abs=1e-12)
 
 
-def test_dc_level_needs_86_bits():
+def test_dc_level_needs_192_bits():
     with pytest.raises(MeasureError):
-        dc_level(np.ones(85, dtype=int))
+        dc_level(np.ones(191, dtype=int))
 
 
 def test_dc_level_refuses_invalid_window_bit():
     y = np.ones(300, dtype=int)
     valid = np.ones(300, dtype=bool)
-    valid[50] = False
-    with pytest.raises(MeasureError, match="bit 51"):
+    valid[150] = False
+    with pytest.raises(MeasureError, match="bit 151"):
         dc_level(y, valid)
 
-    y[16] = 0
-    with pytest.raises(MeasureError, match="bit 17"):
+    y[32] = 0
+    with pytest.raises(MeasureError, match="bit 33"):
         dc_level(y)
 
 
 def test_dc_level_ignores_invalid_bits_outside_window():
     y = np.ones(300, dtype=int)
     valid = np.ones(300, dtype=bool)
-    y[[0, 15, 86, 250]] = 0
-    valid[[0, 15, 86, 250]] = False
+    y[[0, 31, 192, 250]] = 0
+    valid[[0, 31, 192, 250]] = False
     assert dc_level(y, valid) == pytest.approx(0.6)
 
 

@@ -15,13 +15,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 VDDD = 1.2
 
-# Window bits 17 to 40 at -1 and the rest at +1
-FIRST_BOXCAR_LEVEL = 0.6 * (1 - 2 * math.comb(26, 3) / 24 ** 3)
+# Window bits 33 to 86 at -1 and the rest at +1
+FIRST_BOXCAR_LEVEL = 0.6 * (1 - 2 * math.comb(56, 3) / 54 ** 3)
 
 
-def decisions(count=100, low_window_bits=0):
+def decisions(count=220, low_window_bits=0):
     values = [1] * count
-    for k in range(16, 16 + low_window_bits):
+    for k in range(32, 32 + low_window_bits):
         values[k] = -1
     return values
 
@@ -55,15 +55,15 @@ def test_levels_and_error(tmp_path, write_wrdata, monkeypatch, capsys):
     assert status == 0
     assert float(figures["level_quiet_p50_mv"]) == pytest.approx(600.0, abs=1e-3)
     assert float(figures["level_fast_m50_mv"]) == pytest.approx(-600.0, abs=1e-3)
-    assert figures["valid_quiet_p50"] == "100"
+    assert figures["valid_quiet_p50"] == "220"
     assert float(figures["error_pct"]) == pytest.approx(25.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("order", ["quiet_worse", "fast_worse"])
 def test_error_is_worst_of_files(tmp_path, write_wrdata, monkeypatch, capsys, order):
-    # quiet_0 reads FIRST_BOXCAR_LEVEL (error 31.2%), fast_p50 reads 0.6 V (error 25%)
+    # quiet_0 reads FIRST_BOXCAR_LEVEL (error 32.4%), fast_p50 reads 0.6 V (error 25%)
     worse, better = ("quiet_0", "fast_p50") if order == "quiet_worse" else ("fast_0", "quiet_p50")
-    write_run(write_wrdata, tmp_path, worse, decisions(low_window_bits=24))
+    write_run(write_wrdata, tmp_path, worse, decisions(low_window_bits=54))
     write_run(write_wrdata, tmp_path, better, decisions())
     status, figures, _ = run(tmp_path, monkeypatch, capsys)
 
@@ -75,11 +75,11 @@ def test_error_is_worst_of_files(tmp_path, write_wrdata, monkeypatch, capsys, or
 def test_skip_drops_reset_clocks(tmp_path, write_wrdata, monkeypatch, capsys):
     # Eight preset ones, then the decisions of the earlier cases: the window
     # moves by eight, so it reads FIRST_BOXCAR_LEVEL only with --skip 8.
-    write_run(write_wrdata, tmp_path, "quiet_0", [1] * 8 + decisions(low_window_bits=24))
+    write_run(write_wrdata, tmp_path, "quiet_0", [1] * 8 + decisions(low_window_bits=54))
     status, figures, _ = run(tmp_path, monkeypatch, capsys, skip=8)
     assert status == 0
     assert float(figures["level_quiet_0_mv"]) == pytest.approx(FIRST_BOXCAR_LEVEL * 1e3, abs=1e-3)
-    assert figures["valid_quiet_0"] == "100"
+    assert figures["valid_quiet_0"] == "220"
 
     status, figures, _ = run(tmp_path, monkeypatch, capsys)
     assert status == 0
@@ -95,11 +95,11 @@ def test_refuses_negative_skip(tmp_path, write_wrdata, monkeypatch, capsys):
 
 def test_invalid_bit_outside_window_counts(tmp_path, write_wrdata, monkeypatch, capsys):
     values = decisions()
-    values[95] = 0
+    values[210] = 0
     write_run(write_wrdata, tmp_path, "quiet_0", values)
     status, figures, _ = run(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert figures["valid_quiet_0"] == "99"
+    assert figures["valid_quiet_0"] == "219"
 
 
 def test_command_line(tmp_path, write_wrdata):
@@ -145,11 +145,11 @@ def test_refuses_garbled_file(tmp_path, write_wrdata, monkeypatch, capsys, case)
 
 
 def test_refuses_short_run(tmp_path, write_wrdata, monkeypatch, capsys):
-    write_run(write_wrdata, tmp_path, "quiet_0", decisions(count=85))
-    assert "86" in refused(tmp_path, monkeypatch, capsys)
+    write_run(write_wrdata, tmp_path, "quiet_0", decisions(count=191))
+    assert "192" in refused(tmp_path, monkeypatch, capsys)
 
 
-@pytest.mark.parametrize("bit", [17, 86])
+@pytest.mark.parametrize("bit", [33, 192])
 def test_refuses_invalid_window_bit(tmp_path, write_wrdata, monkeypatch, capsys, bit):
     values = decisions()
     values[bit - 1] = 0
