@@ -12,9 +12,8 @@ xsc   VINP VINN VREFP VREFN VCM VCMI X2P X2N SUMP SUMN OUTP OUTN AMPINP AMPINN A
 +     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB RST RSTB VDDD VSS int1_sc
 xota  AMPINP AMPINN AMPOUTP AMPOUTN VCM VBP VBPC VBNC VBN MODE MODEB P1 P1B P2 P2B VDDA VSS ota1
 
-* wire loads
-xcsp  SUMP VSS cparasitic c=15f
-xcsn  SUMN VSS cparasitic c=15f
-xcop  OUTP VSS cparasitic c=20f
-xcon  OUTN VSS cparasitic c=20f
+* ota1 and int1_sc are simulated from their extraction, which holds the
+* wiring of SUMP, SUMN, OUTP and OUTN, so they carry no estimated loads here.
+* The summing nodes stay inside int1_sc, and the outputs' wire to int2 is
+* the X1P and X1N load of modulator.spice.
 .ends int1
