@@ -23,7 +23,7 @@ Vrst   rst_src  0  pwl(0 0 {1.6*tclk} 0 {1.6*tclk+200p} {vddd})
 Rrst   rst_src  rstn  1k
 
 Xdut clk mode y rstn p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb
-+    p1m p1mb p2m p2mb strobe modeb ch chb rst rstb arm vddd 0 clkgen
++    p1m p1mb p2m p2mb strobe modeb ch chb cix cis rst rstb arm vddd 0 clkgen
 
 * ==============================================================================
 * Loads
@@ -53,9 +53,11 @@ XCp2mb  p2mb  0  cap_cmim w=3.65u  l=3.65u  m=1
 XCstb   strobe 0 cap_cmim w=4.47u  l=4.47u  m=1
 XCmodeb modeb 0  cap_cmim w=5.77u  l=5.77u  m=1
 
-* chopper gates of the first integrator 0.55 pF, reset switches 30 fF
-XCch    ch    0  cap_cmim w=19.1u  l=19.1u  m=1
-XCchb   chb   0  cap_cmim w=19.1u  l=19.1u  m=1
+* output chopper gates 0.45 pF, input chopper gates 0.12 pF, reset switches 30 fF
+XCch    ch    0  cap_cmim w=17.3u  l=17.3u  m=1
+XCchb   chb   0  cap_cmim w=17.3u  l=17.3u  m=1
+XCcix   cix   0  cap_cmim w=8.9u   l=8.9u   m=1
+XCcis   cis   0  cap_cmim w=8.9u   l=8.9u   m=1
 XCrst   rst   0  cap_cmim w=4.47u  l=4.47u  m=1
 XCrstb  rstb  0  cap_cmim w=4.47u  l=4.47u  m=1
 
@@ -65,7 +67,7 @@ XCrstb  rstb  0  cap_cmim w=4.47u  l=4.47u  m=1
 
 .control
 save v(vddd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb)
-+ v(p2y) v(p2yb) v(p2n) v(p2nb) v(p1m) v(p2m) v(strobe) v(ch) v(chb) v(rst) i(vdd)
++ v(p2y) v(p2yb) v(p2n) v(p2nb) v(p1m) v(p2m) v(strobe) v(ch) v(chb) v(cix) v(cis) v(rst) i(vdd)
 
 set gaps = ( )
 set leads = ( )
@@ -73,6 +75,8 @@ set lags = ( )
 set dacgaps = ( )
 set edges = ( )
 set chops = ( )
+set orders = ( )
+set chopgaps = ( )
 set failed = 0
 
 * fast and quiet clocks
@@ -115,9 +119,9 @@ foreach period 195.3125e-9 781.25e-9
     let gap_b = (p1rise - p2fall) * 1e9
     set gaps = ( $gaps "$&gap_a" "$&gap_b" )
 
-    * both chopper phases turn over once p2 has fallen, every clock
+    * every chopper phase turns over once p2 has fallen, every clock
     set mark = "$&p2rise"
-    foreach node ch chb
+    foreach node cix cis ch chb
       let turn = -1
       meas tran turn when v($node)=$half cross=1 td=$mark
       if turn < 0 | turn > p1rise + period / 4
@@ -126,6 +130,41 @@ foreach period 195.3125e-9 781.25e-9
       let chop_lag = (turn - p2fall) * 1e9
       set chops = ( $chops "$&chop_lag" )
     end
+
+    * The input chopper's phases never overlap, and the output chopper
+    * starts only when the input chopper's rising phase has reached 90%.
+    let in_done = 0
+    let in_rise_start = 0
+    let in_fall_end = 0
+    let out_start = 1
+    foreach node cix cis ch chb
+      let at_low = -1
+      let at_high = -1
+      meas tran at_low when v($node)=$low cross=1 td=$mark
+      meas tran at_high when v($node)=$high cross=1 td=$mark
+      if at_low < 0 | at_high < 0
+        set failed = 1
+      end
+      if $node = cix | $node = cis
+        if at_high > at_low
+          let in_done = at_high
+          let in_rise_start = at_low
+        else
+          let in_fall_end = at_low
+        end
+      else
+        if at_low < out_start
+          let out_start = at_low
+        end
+        if at_high < out_start
+          let out_start = at_high
+        end
+      end
+    end
+    let order = (out_start - in_done) * 1e9
+    let chop_gap = (in_rise_start - in_fall_end) * 1e9
+    set orders = ( $orders "$&order" )
+    set chopgaps = ( $chopgaps "$&chop_gap" )
 
     * early phases fall first and rise no later
     let e1fall = -1
@@ -183,7 +222,7 @@ foreach period 195.3125e-9 781.25e-9
   * 10 to 90 % edges at the loads
   let from = 4 * period
   set from = "$&from"
-  foreach node p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb p1m p2m strobe ch chb
+  foreach node p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb p1m p2m strobe ch chb cix cis
     let edge_r = -1
     let edge_f = -1
     meas tran edge_r trig v($node) val=$low rise=1 td=$from targ v($node) val=$high rise=1 td=$from
@@ -227,6 +266,8 @@ compose lag_list values $lags
 compose dacgap_list values $dacgaps
 compose edge_list values $edges
 compose chop_list values $chops
+compose order_list values $orders
+compose chopgap_list values $chopgaps
 let gap_min = vecmin(gap_list)
 let gap_max = vecmax(gap_list)
 let lead_min = vecmin(lead_list)
@@ -236,6 +277,8 @@ let dacgap_min = vecmin(dacgap_list)
 let edge_max = vecmax(edge_list)
 let chop_min = vecmin(chop_list)
 let chop_max = vecmax(chop_list)
+let order_min = vecmin(order_list)
+let chopgap_min = vecmin(chopgap_list)
 
 * A measure that did not run leaves the row figures out, so the rows fail.
 if $failed = 0
@@ -245,6 +288,8 @@ if $failed = 0
   echo "lead_max_ns = $&lead_max"
   echo "chop_lag_min_ns = $&chop_min"
   echo "chop_lag_max_ns = $&chop_max"
+  echo "chop_order_min_ns = $&order_min"
+  echo "chop_gap_min_ns = $&chopgap_min"
 end
 echo "early_rise_lag_min_ns = $&lag_min"
 echo "dac_gap_min_ns = $&dacgap_min"

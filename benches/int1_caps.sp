@@ -69,7 +69,7 @@ rhigh  high0  high   1k
 xdut   vinp vinn vrefp vrefn vcm vcmi x2p x2n sump sumn outp outn
 +      ampinp ampinn ampoutp ampoutn
 +      p1 p1b p1 p1b p2 p2b p2 p2b low dacb low dacb
-+      p1 p1b p2 p2b high low low high vddd 0 int1_sc
++      p1 p1b p2 p2b high low high low low high vddd 0 int1_sc
 
 * ==============================================================================
 * Measurement

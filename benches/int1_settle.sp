@@ -34,10 +34,10 @@ vrst  rst0  0     pwl(0 0 {t0+0.25*per} 0 {t0+0.25*per+200p} {vddd})
 rrst  rst0  rstn  1k
 
 xclk  clk mode y rstn P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
-+     P1M P1MB P2M P2MB STROBE MODEB CH CHB RST RSTB ARM vddd 0 clkgen
++     P1M P1MB P2M P2MB STROBE MODEB CH CHB CIX CIS RST RSTB ARM vddd 0 clkgen
 xbias ibias mode MODEB VBP VBPC VBNC VBN VCMI vdda 0 bias
 xint1 vinp vinn vrefp vrefn vcm VCMI X2P X2N X1P X1N
-+     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB RST RSTB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB CIX CIS RST RSTB
 +     VBP VBPC VBNC VBN mode MODEB vdda vddd 0 int1
 xint2 X1P X1N vrefp vrefn vcm VCMI X2P X2N
 +     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB RST RSTB

@@ -42,7 +42,7 @@ vx2n  x2n   0     {vdd/2}
 
 xbias ibias MODE MODEB vbp vbpc vbnc vbn vcmi vdda 0 bias
 xint1 vinp vinn vrefp vrefn vcm vcmi x2p x2n X1P X1N
-+     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB RST RSTB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB CH CHB RST RSTB
 +     vbp vbpc vbnc vbn MODE MODEB vdda vddd 0 int1
 xcl1  X1P   0     cap_cmim w=11.55u l=11.55u m=1
 xcl2  X1N   0     cap_cmim w=11.55u l=11.55u m=1

@@ -62,7 +62,7 @@ rmodb modeb0 modeb 1k
 * ==============================================================================
 
 xsc   vcm vcm vrefp vrefn vcm vcmi vcm vcm sump sumn outp outn ampinp ampinn ampoutp ampoutn
-+     p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb p1m p1mb p2m p2mb ch chb rst rstb vddd 0 int1_sc
++     p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb p1m p1mb p2m p2mb ch chb ch chb rst rstb vddd 0 int1_sc
 xota  ampinp ampinn ampoutp ampoutn vcm vbp vbpc vbnc vbn mode modeb p1 p1b p2 p2b vdda 0 ota1
 
 * Ci carries no DC, so the summing nodes follow the integrator outputs in

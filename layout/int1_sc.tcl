@@ -348,7 +348,7 @@ proc int1_sc {} {
 
     set ports {VINP VINN VREFP VREFN VCM VCMI X2P X2N SUMP SUMN OUTP OUTN
         AMPINP AMPINN AMPOUTP AMPOUTN P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB
-        P2N P2NB P1M P1MB P2M P2MB CH CHB RST RSTB VDDD VSS}
+        P2N P2NB P1M P1MB P2M P2MB CH CHB CIX CIS RST RSTB VDDD VSS}
     # Track order; summing nodes and top plates kept apart from the driven
     # bottom plates, because a coupling between them adds to Cs or Ci.
     set netorder {SUMP SUMN TOPP TOPN VCMI VSS OUTP OUTN AMPINP AMPINN
@@ -356,7 +356,7 @@ proc int1_sc {} {
         RTP0 RTP1 RTP2 RTP3 RTN0 RTN1 RTN2 RTN3
         RBP0 RBP1 RBP2 RBP3 RBN0 RBN1 RBN2 RBN3
         P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
-        P1M P1MB P2M P2MB CH CHB RST RSTB VDDD}
+        P1M P1MB P2M P2MB CH CHB CIX CIS RST RSTB VDDD}
 
     # Common centroid: Cs in the middle, P and N point-symmetric about the
     # centre and mirrored about the vertical centre line.

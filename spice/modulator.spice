@@ -8,12 +8,12 @@
 
 * clocks and bias
 xclk  CLK MODE BIT RST_N P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
-+     P1M P1MB P2M P2MB STROBE MODEB CH CHB RST RSTB ARM VDDD VSS clkgen
++     P1M P1MB P2M P2MB STROBE MODEB CH CHB CIX CIS RST RSTB ARM VDDD VSS clkgen
 xbias IBIAS MODE MODEB VBP VBPC VBNC VBN VCMI VDDA VSS bias
 
 * loop
 xint1 VINP VINN VREFP VREFN VCM VCMI X2P X2N X1P X1N
-+     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB RST RSTB
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB CH CHB CIX CIS RST RSTB
 +     VBP VBPC VBNC VBN MODE MODEB VDDA VDDD VSS int1
 xint2 X1P X1N VREFP VREFN VCM VCMI X2P X2N
 +     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB RST RSTB
@@ -29,6 +29,8 @@ xcbit BIT    VSS cparasitic c=10f
 xcstb STROBE VSS cparasitic c=10f
 xcch  CH     VSS cparasitic c=20f
 xcchb CHB    VSS cparasitic c=20f
+xccix CIX    VSS cparasitic c=15f
+xccis CIS    VSS cparasitic c=15f
 xcrst RST    VSS cparasitic c=15f
 xcrsb RSTB   VSS cparasitic c=15f
 xcmi  VCMI   VSS cparasitic c=30f
