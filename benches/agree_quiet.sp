@@ -6,7 +6,7 @@
 .param fclk=1.28e6
 xrig clk bit vdda rig fast=0 fclk={fclk} vin=0.3
 
-.tran 20n 170.6u 0 4n uic
+.tran 20n 170.6u 0 2n uic
 .save v(clk) v(bit)
 
 .control

@@ -164,7 +164,6 @@ foreach fclk 5.12e6 1.28e6
   let tmax = 2n
   if $fclk < 2e6
     set mode = quiet
-    let tmax = 4n
     alterparam fast=0
     alterparam fclk=$fclk
     reset

@@ -73,7 +73,7 @@ rinp  inp0  vinp  100 noisy=0
 vinn  inn0  0     {vdd/2}
 rinn  inn0  vinn  100 noisy=0
 xsc   vinp vinn vrefp vrefn vcm vcmi vcm vcm vcmi vcmi vcm vcm vcmi vcmi vcm vcm
-+     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB P2 P2B P2 P2B vddd 0 int1_sc
++     P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB P1M P1MB P2M P2MB P2 P2B P2 P2B P2 P2B vddd 0 int1_sc
 
 * differential voltage across both Cs
 etop  sa    0     xsc.topp xsc.botp 1

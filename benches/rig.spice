@@ -10,10 +10,10 @@
 * the datasheet requires (24), then released within p2. The DC decks stop
 * one clock after the 216th decision, the last that measure.dclevel reads
 * after --skip 24 (32 dropped and a sinc3 window of 160). The input comes from a
-* 100 ohm driver. Every deck on this rig limits the time step, to 2 ns in
-* the fast mode and 4 ns in the quiet mode: runs whose steps grew to 20 ns
-* between clock edges stopped on a rising edge with a time step too small
-* (doc/design_notes.rst, sections 1.11 and 1.23).
+* 100 ohm driver. Every deck on this rig limits the time step to 2 ns in
+* both modes: runs whose steps grew to 20 ns, and quiet runs with a 4 ns
+* limit, stopped on a clock edge with a time step too small
+* (doc/design_notes.rst, sections 1.11, 1.23 and 1.33).
 .subckt rig CLK BIT VDDA params: fast=0 fclk=1.28e6 vin=0 nclk=218 nrst=24 tramp=1u
 xref  VDDA vddd vcm vrefp vrefn ibias refs tramp={tramp}
 vinp  inp0  0     pwl(0 0 {tramp} {vdd/2+vin/2})

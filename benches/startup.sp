@@ -22,7 +22,7 @@ vrst  rst0  0     pwl(0 0 {tclk+(nrst-0.25)/fclk} 0 {tclk+(nrst-0.25)/fclk+200p}
 rrst  rst0  rstn  1k
 xdut  vinp vinn vrefp vrefn vcm ibias clk mode rstn bit vdda vddd 0 modulator
 
-.tran 20n 40.8u 0 4n uic
+.tran 20n 40.8u 0 2n uic
 .save v(clk) v(vcm) v(xdut.vcmi) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
 

@@ -565,6 +565,8 @@ proc ota1 {} {
     mos  MVCMNN     nmos 0.5u 0.13u 1 {VCM P2 CMOUTN}
     mos  MVCMNP     pmos   1u 0.13u 1 {VCM P2B CMOUTN}
     mos  MVBNN      nmos 0.5u 0.13u 1 {VBN P2 CMCTLN}
+    mos  MVBNPP     pmos   1u 0.13u 1 {VBN P2B CMCTLP}
+    mos  MVBNNP     pmos   1u 0.13u 1 {VBN P2B CMCTLN}
 
     # Top plate first
     cap  CCP 8.165u 8.165u {CTRL OUTP}
@@ -578,7 +580,7 @@ proc ota1 {} {
     }
     row {
         {n VDDA {MCPP1 MCPN1 MCPP0 MCPN0 MPFASTP MPFASTOFF MPCFASTP MPCFASTOFF
-                 MOUTPP MVCMPP MOUTNP MVCMNP}}
+                 MOUTPP MVCMPP MOUTNP MVCMNP MVBNPP MVBNNP}}
         {n TAIL {MINP}}
         {n SHIFTP {MLSP}}
         {n SHIFTN {MLSN}}

@@ -11,8 +11,8 @@ set folder $env(SIGNOFF_DIR)
 
 # mode level fast clock stop step
 set cases {
-    {quiet 0   0 1.28e6 170.6u 4n}
-    {quiet m50 0 1.28e6 170.6u 4n}
+    {quiet 0   0 1.28e6 170.6u 2n}
+    {quiet m50 0 1.28e6 170.6u 2n}
     {fast  0   1 5.12e6 43.4u  2n}
     {fast  m50 1 5.12e6 43.4u  2n}
 }

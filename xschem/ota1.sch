@@ -324,6 +324,18 @@ C {lab_pin.sym} 620 4020 0 0 {name=l190 lab=P2}
 C {lab_pin.sym} 660 4050 0 1 {name=l191 lab=CMCTLN}
 C {lab_pin.sym} 660 4020 0 1 {name=l192 lab=VSS}
 T {as MCTLP} 600 4080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 4280 0 0 {name=MVBNPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 4250 0 1 {name=l227 lab=CMCTLP}
+C {lab_pin.sym} 180 4280 0 0 {name=l228 lab=P2B}
+C {lab_pin.sym} 220 4310 0 1 {name=l229 lab=VBN}
+C {lab_pin.sym} 220 4280 0 1 {name=l230 lab=VDDA}
+T {P2B feedthrough cancels MVBNP's on CMCTLP} 160 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 4280 0 0 {name=MVBNNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 4250 0 1 {name=l231 lab=CMCTLN}
+C {lab_pin.sym} 620 4280 0 0 {name=l232 lab=P2B}
+C {lab_pin.sym} 660 4310 0 1 {name=l233 lab=VBN}
+C {lab_pin.sym} 660 4280 0 1 {name=l234 lab=VDDA}
+T {as MVBNPP} 600 4340 0 0 0.2 0.2 {}
 T {wire loads} 1000 2050 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 2200 0 0 {name=CWBOOSTN model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1100 2170 0 1 {name=l193 lab=BOOSTN}
