@@ -48,7 +48,8 @@ $(VENV)/ready:
 # ==============================================================================
 
 # The agree benches run the whole modulator at +50% input and print its level.
-modulator: netlist venv
+# They take ota1 and int1_sc from the merged extraction that core-layout writes.
+modulator: netlist venv core-layout
 	signoff sim $(CONFIG) agree_$(MODE) --corner $(CORNER) --out build/signoff/make_modulator
 
 # ==============================================================================

@@ -8,7 +8,7 @@ regress_saved_goal := $(.DEFAULT_GOAL)
 
 # Step limits of the whole-modulator decks in each mode
 REGRESS_FAST_TMAX  ?= 2n
-REGRESS_QUIET_TMAX ?= 4n
+REGRESS_QUIET_TMAX ?= 2n
 
 REGRESS_NAMES := $(basename $(notdir $(wildcard benches/regress/*.sp)))
 REGRESS_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
