@@ -538,6 +538,335 @@ before the 24 reset clocks and the 12 kOhm VCMI read within 0.05% FS at
 tt. The agreement rows of the next stage will have to either model it or
 remove it.
 
+1.27 The DC reading restored
+----------------------------
+
+Section 1.24 shortened the DC window to a sinc3 of 24 after 16 dropped
+decisions to save CPU time. That eased the specification's own
+definition, and the reading is back to a sinc3 of 54 (160 bits) after 32
+dropped decisions, counted from the reset's release. Every DC deck runs
+the 24 reset clocks plus 193 (agree_fast, agree_quiet, modulator_tt, and
+``make modulator`` through agree), and the pytest cases check the window's
+length, placement and weights.
+
+1.28 Leak of the chopped first integrator
+-----------------------------------------
+
+On the specification's window the whole circuit read 311.01 mV at +50% in
+the fast mode at tt, about 0.9% FS high, what an ideal loop with a gain of
+1.037 reads. The cause was found with an open-loop copy of the first
+integrator (scratch decks, schematic, tt, fast mode, reltol 1e-4): int1
+with the real clkgen and bias, int2 as its load with its output free, X2
+held at VCM, +0.3 V input and the DAC pattern 1110 from the bench, so that
+x1 cycles through four levels from 0 to +0.18 V. x1 was read at the end of
+every p2 and its step per clock fitted with a term in x1, a constant and a
+term in y. Only the chopper drive was changed between the runs, from bench
+sources where named (ideal sources in these scratch decks only). The
+results are given in the following table.
+
+==============================================  ========  ================
+Chopper drive                                   P0        x1 at end of p1
+                                                          over end of p2
+==============================================  ========  ================
+clkgen's CH and CHB, both choppers together     1.0162    1.019
+Both choppers held straight                     1.0018    1.000
+One pair, 0.4 ns apart, both low between        1.0156    1.016
+One pair, overlapping by 0.3 ns                 0.9795    unsteady
+Input pair, then output pair 1 ns later, each   1.0003    1.000
+non-overlapping, output PMOS gates apart
+Both pairs as above at the same time            1.0186    1.017
+Input pair non-overlapping, output chopper      1.0003    1.000
+1 ns later on a plain complementary pair
+==============================================  ========  ================
+
+With CH and CHB together, CHB rose before CH fell, so all four input
+switches conducted at once and joined SUMP to SUMN, while both paths of
+the output chopper joined the outputs. x1 collapsed from 0.218 to 0.024 V
+within 0.5 ns and the floating summing nodes followed it through Ci to
+-0.185 V differential, the swing the review saw. Charge moved between the
+summing nodes in proportion to that swing, so x1 came back 1.6 to 1.9%
+larger after every turnover. A gap between the edges does not help. With
+one pair of phases the PMOS halves of the output chopper conduct in the
+gap, and the summing nodes, left floating by the open input chopper, are
+pulled to about 0 V by its channel charge, where the difference between
+the two sides again costs charge in proportion to x1. Once the input
+chopper has turned over, the summing nodes hang on ota1's inputs, and the
+swing that the output chopper causes later is taken back without a loss.
+
+The fix turns the input chopper first, on its own non-overlapping phases
+CIX and CIS from clkgen (a NOR pair), and the output chopper on CH and CHB
+after an SR latch, set by CIX and reset by CIS, has seen the input chopper
+finish, through two loaded inverters. int1_sc gains the two ports, and the
+drawn cell takes them on two more tracks (DRC and LVS pass). Two project
+rows guard the order on clkgen_phases: clock_chop_order (the output chopper
+starts after the input chopper's rising phase has reached 90%) and
+clock_chop_gap (the input phases apart at 10% of VDDD). On the schematic
+clkgen they gave 0.241 to 0.633 ns and 0.052 to 0.23 ns at tt, ss, ff, sf,
+fs and the four crossings (scratch decks of clkgen_phases).
+
+1.29 Gain and leak of the first integrator (int1_gain)
+------------------------------------------------------
+
+int1_gain opens the loop at the comparator and at int2: y comes from the
+bench 5 ns after each rising CLK edge, X2 is driven through 100 ohm, and
+int2's output and the comparator stay on as loads. Its 48 schedule clocks
+a mode are the loop's own patterns at +0.3, 0 and -0.3 V with x2 at
++-0.2 V, in phases that put each y against x1 at several levels between
+-0.3 and +0.3 V, and the second half mirrors the first so that int2's
+free output stays in range. measure.int1gain fits the step per clock
+(a term in x1, u, y, x2, a constant and one that alternates with the
+chopper) on x1 read at the end of p2 and at the end of p1, and apart for
+the p2 transfer and the p1 move.
+
+The rows read x1 at the end of p1. That is the value int2 samples, and a
+clock from one end of p1 to the next holds all that its p2 step causes:
+read at the end of p2, the move that each step leaves to the following p1
+(0.05 to 0.1% of the step, against it) belongs to the next clock and makes
+the one-clock fit a poor one.
+
+Before the fix (ota1 and int1_sc from the merged extraction, tt, fast,
+reltol 1e-4) the end-of-p2 fit gave P0 = 1.0124 and a ratio of 1.0075,
+while the p2 transfer alone was exact (ratio 1.0014, P0 0.99993); x1 moved
+by about 2% of itself in every p1. On the schematic the terms predicted
+the transistors' DC readings at +50% (311.01 and 310.43 mV at tt, 311.26
+at ss) within 0.35 mV. reltol 1e-3 gave every term within one standard
+error of 1e-4 in half the time, and did not stop.
+
+After the fix (`signoff sim` of int1_gain, merged extraction) the figures
+are given in the following table (end of p1, fast / quiet).
+
+======  =================  =====================  =====================
+Corner  Ratio              P0                     g
+======  =================  =====================  =====================
+tt      1.00179 / 1.00184  0.99909 / 0.99917      0.00421 / 0.00083
+ss      1.00126 / 1.00145  0.99902 / 0.99914      0.00393 / 0.00083
+ff      1.00137 / 1.00099  0.99928 / 0.99929      0.00442 / 0.00086
+======  =================  =====================  =====================
+
+gain_error_pct is then 0.184% at tt, 0.145% at ss and 0.137% at ff, and
+leak_error -0.00082, -0.00088 and -0.00062, all met. These runs used the
+clock generator of section 1.28 before section 1.31 halved it; the CI run
+gives the figures of the present one. g is about twice its design value with
+the drawn core, as int1_caps found for the resonator units (pending
+int1-resonator-wiring). The ideal loop with these terms reads 299.12 mV
+(fast) and 300.01 mV (quiet) at +50% at tt, 298.95 and 299.95 mV at ss
+(scripts/int1gain_loop.py, whole-clock fit at the end of p1). The whole
+circuit read 299.36 mV (fast) and 300.08 mV (quiet) at tt, errors of
+0.053 and 0.006% FS (``signoff sim`` of agree_fast and agree_quiet, 217
+clocks, merged extraction, the same clock generator), so the fitted terms
+predict the DC reading within 0.24 mV (0.02% FS), against 311.0 and
+310.4 mV before the fix.
+
+1.30 The drawn core in every whole-modulator bench
+--------------------------------------------------
+
+``make core-layout`` now extracts ota1 and int1_sc itself. Magic flattens
+each cell and extracts it capacitance-only with signoff's options, then
+writes it finger by finger and with parallel fingers merged (ext2spice
+merge conservative). signoff/modulator.toml names the merged netlist as
+the cells' extraction, and signoff matches it against the schematic and
+checks that it holds at least half of Magic's capacitance: a planted wrong
+gate and a copy with two thirds of its capacitors removed were both
+refused. Merged, ota1 holds 47 MOS devices against 182 fingers and
+int1_sc 98 against 170, and the whole modulator 563 against 770 (562 on
+the schematics; the extra one is the shorted dummy on TAIL). The wiring is
+896.1 and 1511.9 fF in both netlists.
+
+Magic gave a merged device its first finger's junction areas times M,
+which put 29% too much junction area on TAIL, 20% on FOLDP against 2% on
+FOLDN, and 20% too little on SUMP. The make target therefore gives each
+merged device its group's sums, node by node, from the finger-by-finger
+netlist, and fails unless fingers and wiring agree.
+
+The estimated wire loads of int1.spice are gone: the summing nodes stay
+inside int1_sc, and the wire from the outputs to int2 is the X1P and X1N
+load of modulator.spice. A 48-clock run at 0% input at tt (reltol 1e-4,
+ngspice alone, rusage, the clock generator before section 1.31) cost 8.00
+CPU-s a clock on the schematic core, 11.20 finger by finger and 7.92
+merged in the fast mode, and 9.05, 12.24 and 7.98 in the quiet mode.
+Merged and finger-by-finger runs gave the same decisions.
+
+signoff gives a cell one netlist for every bench of a configuration, so
+ota1_offset draws its mismatch samples on the merged devices as well. The
+kit scales its spread by 1/sqrt(m w l), so a merged device spreads as the
+schematic's device with ng fingers does: a scratch test of 800 devices gave
+0.48 to 0.50% current spread merged, 0.49% with ng and 0.46% as separate
+fingers, and ota1_offset at tt with 60 samples gave a spread of 0.89 mV
+merged, 0.95 mV finger by finger and 1.08 mV on the schematic.
+
+signoff/core.toml keeps the block rows of the drawn cells on the
+finger-by-finger extraction (ota1_gain, ota1_loop, int1_caps). Its
+int1_settle repeated the one that signoff/modulator.toml now runs on the
+merged extraction of the same layout, and was dropped, which saves about 50
+CPU-minutes a CI run.
+
+1.31 Clock generator
+--------------------
+
+clkgen holds 158 MOS devices instead of 312. Each gap is a long NMOS
+(0.3/1.2 um) discharging an NMOS gate capacitor behind a NAND of CLK and
+the other phase's late signal, and the first inverter after it trips near
+VT through a narrow pull-up. Each lead is a second ramp (0.8/2 um) whose
+crossing a feedback NMOS snaps, and which drives the late phase's driver
+directly, so P1 and P1E are each one driver stage from their ramp. The
+reset and chopper flip-flops are transfer-gate latches with weak keepers,
+clocked from late2 and late2_n, and ARM is a latch set by the first
+chopper turnover after the release and cleared with RST. The chopper block
+of section 1.28 is kept as it was. The switching nodes fell from 63 to 19
+and their mid-rail crossings a clock from 110 to 32 (tt, fast).
+
+Every clock row holds at tt, ss, ff, the four crossed corners, sf and fs
+(scratch decks of clkgen_phases, schematic; ``signoff sim`` at tt, ss and
+ff gave the same figures). The gap lies between 1.665 ns (ss_cold_high)
+and 2.467 ns (ss), the lead between 0.579 ns (ss_cold_high) and 0.846 ns
+(ff_hot_low), clock_chop_order between 0.250 and 0.650 ns and
+clock_chop_gap between 0.056 and 0.241 ns.
+
+A 48-clock run at 0% input at tt, old and new clock generator paired at a
+load of about 2 (whole modulator with the merged core, ngspice alone,
+rusage), gave the figures in the following table. Points are accepted plus
+rejected time points a clock.
+
+=======  ======  =========  ===========  ====  =========  ===========  ====
+Mode     reltol  Old CPU/   Old points   Old   New CPU/   New points   New
+                 clock                   iter  clock                   iter
+=======  ======  =========  ===========  ====  =========  ===========  ====
+fast     1e-4    11.36 s    631 + 243    3072  5.70 s     533 + 188    2496
+quiet    1e-4    11.83 s    733 + 246    3281  6.58 s     634 + 189    2691
+fast     1e-3    5.52 s     309 + 82     1477  3.66 s     273 + 73     1247
+quiet    1e-3    6.63 s     406 + 81     1662  3.78 s     371 + 68     1421
+=======  ======  =========  ===========  ====  =========  ===========  ====
+
+Iterations are the measure that carries over between loads. The new clock
+generator cuts them by 19% at 1e-4 and 15% at 1e-3, and the machine time
+by about half at this load. The bits at 1e-3 equal those at 1e-4, and
+those of the old clock generator, in every paired run.
+
+A Schmitt stage after a ramp did not snap at these slopes (10 to 90% in
+0.4 to 1 ns, and longer delays), so the crossing is snapped by feedback
+instead. The stops at 1e-3 follow one pattern: a step of 280 to 380 ps
+carries the first inverter after a gap ramp into its switching, the next
+step fails, and the step falls to 1e-21 s. In the stopped fast run at +50%
+at ff with the old clock generator, trtol = 1000 ran through, itl4 = 40 and
+100 stopped at the same point, and a run paused at the last accepted point
+and resumed with nothing changed ran through, so the stop follows the
+step history rather than a jump in one element. Of the circuit variants
+tried, a feedback snap and a strong first stage each stopped runs, and a
+30 fF PMOS capacitor on the first node stopped one inside the comparator's
+decision. The narrow pull-up stopped fewest: one run of eleven on the
+circuit before section 1.28 (tt, quiet, at 26.0 us) and none of thirteen
+on the present circuit (48-clock runs at tt, ss and ff in both modes, the
+fast run at +50% at ff, and quiet_0_reltol at 2 and 4 ns).
+
+1.32 Tolerance of the whole-modulator decks
+-------------------------------------------
+
+The whole-modulator decks stay at reltol 1e-4. A CI run holds about 3,500
+whole-modulator clocks, and the one stop in eleven 48-clock runs of the
+variant before the chopper change is not ruled out by thirteen runs that
+went through; one stop fails the whole sign-off. At 1e-4 a clock costs
+5.7 (fast) and 6.6 (quiet) CPU-s at tt with ngspice alone, against the 2
+CPU-s aimed at; at 1e-3 it would cost 3.7 and 3.8.
+
+216-clock DC runs at +50% at reltol 1e-3 (commit 7318751, merged
+extraction, 4 ns quiet step, scratch copies of agree_fast and agree_quiet
+run by `signoff sim`) are compared with the CI run of the same commit at
+1e-4 in the following table (DC level in mV).
+
+=======  ======  ==========  ==========  ==========
+Mode     Corner  1e-4 (CI)   1e-3        Difference
+=======  ======  ==========  ==========  ==========
+fast     tt      299.307     299.36      0.004% FS
+fast     ss      299.307     299.53      0.019% FS
+fast     ff      299.367     299.38      0.001% FS
+quiet    tt      300.213     300.27      0.005% FS
+quiet    ss      299.985     300.08      0.008% FS
+quiet    ff      300.137     stopped     at 140.846 us
+=======  ======  ==========  ==========  ==========
+
+Where both ran, the two tolerances agree within 0.02% FS, inside the
+0.05% FS asked for. The quiet run at ff stopped on a time step too small
+(section 1.33). Run again at 1e-3 with the 2 ns step limit of section
+1.33 (commit 445c688), the quiet runs at tt and ss went through and read
+300.31 and 300.08 mV, but the run at ff stopped at 75.221 us, reported at
+VCM, so the shorter step that keeps the 1e-4 decks running does not
+keep the 1e-3 decks running, and one stop in six 216-clock runs is too
+many for a sign-off of about 3,500 clocks.
+
+1.33 Stops on a clock edge in the quiet mode
+--------------------------------------------
+
+The CI run of commit 7318751 stopped in modulator_tt: the quiet run at
+-50% (tt, reltol 1e-4, 4 ns step limit, merged extraction) ended at
+74.0469 us with a time step too small, reported at VCM. The stop repeats
+exactly when the deck is run alone. With every node saved from 73.95 us,
+the last accepted point is the clock source's breakpoint at the start of
+the 93rd rising edge, reached by 4 ns steps and a last step of 0.98 ns in
+which nothing switched; the first step after the breakpoint failed at
+every size down to 5e-21 s. The nodes that moved most in the last steps
+are high-impedance stack nodes in clkgen and the comparator, drifting by
+70 uV a step. A 216-clock quiet run at +50% at ff with reltol 1e-3 (4 ns)
+stopped the same way at 140.846 us, 2.2 ns after a falling edge.
+
+The same deck with a 2 ns step limit and nothing else changed ran through
+to its end (172,369 points against 132,167 for a 4 ns quiet run, about
+35% more CPU time). Every fast-mode run has used 2 ns, and none has
+stopped in the CI runs of commits b47a565 and 7318751 or at reltol 1e-3.
+The quiet decks (agree_quiet, startup, the quiet runs of modulator_tt and
+int1_gain) now limit the step to 2 ns as well. No element whose current
+or charge jumps at the failed point was found: the last accepted point is
+quiet, and the failure at the breakpoint follows the length of the steps
+before it.
+
+1.34 Common mode of the integrators at ff (startup)
+---------------------------------------------------
+
+The same CI run failed startup at ff: both integrators held their output
+common mode 20.6 to 23.2 mV above VCM (ota1 and int1_sc from the merged
+extraction; limit 20 mV), so the row read 48 clocks, and startup_sum read
+23.4 mV. The clock generator of commit c390cf1 gave 20.7 and 17.1 mV,
+and the schematic core with the present one 9.7 and 22.1 mV. The CMFB
+control voltage sat within 1 to 2 mV of VBN, so the error was not a bias
+current imbalance but charge that the switched capacitor of the CMFB
+carried every clock: the capacitor held 19 mV more than VCM - VBN. Its
+VCM side is a transmission gate, but its VBN side was an NMOS alone,
+whose P2 feedthrough went uncancelled onto CMCTLP and CMCTLN.
+
+Variants of both OTAs were run in startup at ff (schematic core, scratch
+netlists). The results, int1 / int2 output common mode after the release,
+are given in the following table.
+
+==============================================  ================
+Variant                                         Common mode, mV
+==============================================  ================
+As drawn                                        10.3 / 21.5
+PMOS of the VCM gate removed                    10.1 / 21.0
+PMOS (1/0.13 um, P2B) beside the VBN switch     3.5 / 4.8
+CMFB capacitors twice the area                  5.7 / 11.7
+Both of the last two                            2.3 / 3.3
+==============================================  ================
+
+The PMOS beside the VBN switch is taken in ota1 and ota2. The drawn ota1
+gets the two devices in its PMOS row (DRC and LVS pass). With the merged
+extraction at ff the common modes are 2.1 and 3.9 mV, startup reads 5
+clocks and startup_sum 18.7 mV (`signoff sim` of startup, 4 ns step).
+startup_sum is set by the summing nodes and keeps a margin of only 1.3 mV
+at ff.
+
+1.35 make modulator on a fresh machine
+--------------------------------------
+
+Run on a clean clone with an empty HOME, ``make modulator CORNER=tt
+MODE=fast`` failed twice over. Its target built the netlists and the venv
+but not the drawn core, whose merged extraction every bench of
+signoff/modulator.toml has taken since section 1.30, and once the core was
+built it printed the DC level (299.59 mV at +50%, 0.034% FS, merged
+extraction, commit b4b1b10) but stopped with an error, because ``signoff
+sim`` also judges agree_fast's agreement row, which waits for the
+calibrated model and fails until then. The target now draws and extracts
+the core first, prints the bench's log, and fails unless the bench's own
+row (modulator_fast or modulator_quiet) is met.
+
 2 Attempts at missed limits
 ===========================
 
@@ -669,3 +998,41 @@ the same current, which raises their share of the white noise (section
 2.3), or by a lower swing, which the loop's x1 needs. The design is
 unchanged, and signoff/pending lists the row with its figure
 (ota1-gain-ff-hot-low). The crossings are outside CI.
+
+2.5 Input-to-DAC ratio of the first integrator (int1_gain.gain_error_pct)
+--------------------------------------------------------------------------
+
+The row holds the ratio of the input gain to the DAC gain, fitted on x1
+read at the end of p1, within 0.2% of 1 in both modes. Each attempt below
+ran ``signoff sim`` of int1_gain at tt on the merged extraction; figures
+are the end-of-p1 ratio error, fast / quiet, and the p2 transfer's own
+ratio error (x1 read at the end of p2), whose fit standard error is 0.03
+to 0.04%.
+
+1. Input chopper first on its own phases and the output chopper after it
+   (section 1.28, commit c390cf1): from 0.834% to 0.179 / 0.184% at tt,
+   0.126 / 0.145% at ss and 0.137 / 0.099% at ff (section 1.29), met.
+2. The clock generator of section 1.31 (commit 7318751): 0.213% at tt in
+   the CI run of that commit, and 0.214 / 0.214% on commit 445c688 with the
+   CMFB change of section 1.34; transfer 0.181 / 0.181%. The fit's
+   standard error is 0.059 / 0.037%, so the move from attempt 1 lies
+   within one standard error; the clock generator was kept for its cost.
+3. DAC PMOS switches (MRPP, MRPN) 20 um instead of 8 um, on a copy of the
+   merged extraction and of the schematic: 0.273 / 0.267%, transfer 0.171
+   / 0.169%. Not kept.
+4. DAC NMOS switches (MRNP, MRNN) 4 um and 20 um: 0.239 / 0.237% and
+   0.193 / 0.195%; DAC PMOS switches 4 um: 0.174 / 0.180%. The transfers
+   read 0.169 to 0.184% in every case.
+
+The ratio error thus has two parts. The p2 transfer gives 0.17 to 0.18%
+whatever the DAC switches, in both modes, and was not traced. The move
+in p1, when the DAC switches are open, adds -0.01 to +0.10% that grows
+with the PMOS width (about 0.007% a micron) and falls with the NMOS width
+(about 0.002% a micron). In clkgen_phases at tt (a scratch copy of the
+bench) the DAC switches open 0.77 to 0.99 ns after the two halves of the
+top-plate switch have crossed their thresholds, so the order of the phase
+ends does not explain it, and its mechanism was not found. The best
+attempt, PMOS 4 um, meets the row at tt by 0.02%, inside the fit's
+standard error, on an edited extraction, with ss and ff not run; it was
+not drawn into the core, which is to be redrawn with its signal nets
+short. signoff/pending lists the row with its figure.

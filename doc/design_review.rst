@@ -278,6 +278,77 @@ others from the schematic.
      - serious
      - Absolute limits of 2 ns (fast) and 4 ns (quiet); tolerances and
        limits were measured on 48-clock runs at 0% (design notes, section
-       1.23).
+       1.23). The quiet decks use 2 ns as well since a 4 ns quiet run
+       stopped in CI (design notes, section 1.33).
      - Regression runs of the stopped cases (``make regress``).
 
+
+4 Review of the chopped, reset and drawn first integrator
+=========================================================
+
+The circuit with its chopped, reset and drawn first integrator was
+reviewed by reading and by runs of its own (E1 to E7). The findings are
+listed in the following table, serious ones first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - E1
+     - The DC reading was a sinc3 of 24 after 16 decisions, shorter than the
+       specification's 160 bits after 32, to save CPU time.
+     - serious
+     - measure/bitstream.py reads a sinc3 of 54 after 32 decisions counted
+       from the reset's release; every DC deck runs 24 + 193 clocks.
+     - pytest cases on the window's length, placement and weights (design
+       notes, section 1.27). Every DC figure of the README uses it.
+   * - E2
+     - The first integrator leaked with P0 about 1.012 at tt and ss, which
+       read as a DC gain of 1.037 (311.01 mV at +50%, fast, tt).
+     - serious
+     - The input chopper turns over first on its own non-overlapping phases
+       (CIX, CIS), and the output chopper after it (design notes, section
+       1.28).
+     - int1_gain with project rows gain_error_pct (0.2%) and leak_error
+       (0.001) at every corner; before the fix 0.834% and 0.0125 at tt.
+       After it: RESULT_E2
+   * - E3
+     - A whole-modulator clock cost 8.7 (fast) and 9.8 (quiet) CPU-s at tt,
+       at reltol 1e-4, held there by an edge non-convergence.
+     - serious
+     - RESULT_E3_FIX
+     - RESULT_E3
+   * - E4
+     - The whole-modulator benches took the schematics of ota1 and int1_sc.
+     - serious
+     - They take the drawn cells from a merged-finger extraction that
+       signoff matches against the schematic (design notes, section 1.30).
+     - Every whole-modulator row at every corner in the CI run, on the
+       extraction. A merged clock costs what a schematic clock did (7.92
+       against 8.00 CPU-s fast, 48 clocks at tt, reltol 1e-4).
+   * - E5
+     - The drawn core routes every net through channels, and the extracted
+       resonator units are 23 to 27 fF a side against 10.8 fF.
+     - serious
+     - Open: the core is to be redrawn with its signal nets placed short.
+     - Open. With the merged extraction int1_gain fits g = 0.0042 (fast)
+       and 0.00083 (quiet) at tt against 0.002 and 0.0005; signoff/pending
+       lists int1-resonator-wiring.
+   * - E6
+     - ota1 gain at ff, 85 C, 1.08 V is 51.4 dB in the fast mode against 55.
+     - minor
+     - Open, with five recorded attempts (design notes, section 2.4).
+     - Open. ``make crossings``; signoff/pending lists
+       ota1-gain-ff-hot-low.
+   * - E7
+     - .ci/run started both sign-off runs on all cores, sixteen
+       simulations on eight.
+     - minor
+     - signoff/core.toml gets one core in eight and signoff/modulator.toml
+       the rest.
+     - RESULT_E7
