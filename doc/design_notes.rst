@@ -645,8 +645,10 @@ ff      1.00137 / 1.00099  0.99928 / 0.99929      0.00442 / 0.00086
 
 gain_error_pct is then 0.184% at tt, 0.145% at ss and 0.137% at ff, and
 leak_error -0.00082, -0.00088 and -0.00062, all met. These runs used the
-clock generator of section 1.28 before section 1.31 halved it; the CI run
-gives the figures of the present one. g is about twice its design value with
+clock generator of section 1.28 before section 1.31 halved it. With the
+present one the CI run of commit 5ae8f50 gave gain_error_pct 0.214, 0.184
+and 0.150% and leak_error -0.00067, -0.00077 and -0.00055 at tt, ss and
+ff (section 2.5). g is about twice its design value with
 the drawn core, as int1_caps found for the resonator units (pending
 int1-resonator-wiring). The ideal loop with these terms reads 299.12 mV
 (fast) and 300.01 mV (quiet) at +50% at tt, 298.95 and 299.95 mV at ss
@@ -865,7 +867,24 @@ extraction, commit b4b1b10) but stopped with an error, because ``signoff
 sim`` also judges agree_fast's agreement row, which waits for the
 calibrated model and fails until then. The target now draws and extracts
 the core first, prints the bench's log, and fails unless the bench's own
-row (modulator_fast or modulator_quiet) is met.
+row (modulator_fast or modulator_quiet) is met. On a clean clone of commit
+5ae8f50 with an empty HOME, ``make modulator CORNER=tt MODE=fast`` then
+printed 299.59 mV and passed, and ``make test`` passed in the CI run.
+
+1.36 CI run with the specification's DC reading
+-----------------------------------------------
+
+The CI run of commit 5ae8f50 (clean clone, empty HOME, 8 cores) passed
+in 3189 s (53.2 min): SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN
+for signoff/modulator.toml, where only pending rows failed. The ngspice
+runs took 367 CPU-minutes (scripts/cpu_watch.sh), 349 of them in the
+benches that simulate the whole modulator or int1 with clkgen; the
+longest runs were a modulator_tt run (26.4 CPU-min) and an agree_quiet
+run (24.8). The whole-circuit clocks cost 5.4 to 7.3 CPU-s each in that
+run, and about 3,300 of them cannot run on 7 cores in less than 50
+minutes, so the 30-minute aim needs about 3.6 CPU-s a clock or fewer
+clocks, and the specification's window fixes the clocks of a DC run
+(README, section 6). No deck stopped.
 
 2 Attempts at missed limits
 ===========================

@@ -316,13 +316,28 @@ listed in the following table, serious ones first.
        1.28).
      - int1_gain with project rows gain_error_pct (0.2%) and leak_error
        (0.001) at every corner; before the fix 0.834% and 0.0125 at tt.
-       After it: RESULT_E2
+       After it, in the CI run of commit 5ae8f50: leak_error -0.00067,
+       -0.00077 and -0.00055 at tt, ss and ff, met; gain_error_pct 0.214%
+       at tt, not met, 0.184 and 0.150% at ss and ff (pending with four
+       recorded attempts, design notes, section 2.5). The fitted terms
+       predict the DC reading within 0.02% FS (design notes, section
+       1.29), and the DC levels at +50% lie within 0.07% FS at every
+       corner (agree_fast and agree_quiet in the same run).
    * - E3
      - A whole-modulator clock cost 8.7 (fast) and 9.8 (quiet) CPU-s at tt,
        at reltol 1e-4, held there by an edge non-convergence.
      - serious
-     - RESULT_E3_FIX
-     - RESULT_E3
+     - clkgen halved to 158 devices, each gap and lead a ramp whose
+       crossing is snapped (design notes, section 1.31). The decks keep
+       reltol 1e-4, and the quiet decks take a 2 ns step limit after a
+       4 ns quiet run stopped in CI (design notes, sections 1.32 and
+       1.33).
+     - Open. 48-clock runs at tt, ngspice alone: 5.70 (fast) and 6.58
+       (quiet) CPU-s a clock at 1e-4, against 11.4 and 11.8 before;
+       3.66 and 3.78 at 1e-3, whose 216-clock DC levels agree with 1e-4
+       within 0.02% FS at tt and ss in both modes and fast at ff, but a
+       quiet run at ff stopped at both step limits. The 2 CPU-s aim is not
+       met; signoff/pending lists ci-time.
    * - E4
      - The whole-modulator benches took the schematics of ota1 and int1_sc.
      - serious
@@ -351,4 +366,7 @@ listed in the following table, serious ones first.
      - minor
      - signoff/core.toml gets one core in eight and signoff/modulator.toml
        the rest.
-     - RESULT_E7
+     - The CI run of commit 5ae8f50: signoff/core.toml passed on one
+       core in 172 s of spec while signoff/modulator.toml took 3119 s on
+       seven; the whole run took 53.2 min against the 30-minute aim
+       (README, section 6, with the analysis).

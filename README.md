@@ -11,47 +11,49 @@ VINN --+   | sc+ota1 |     | sc+ota2 |----+  +----------+
            +----^----+     +----^----+    |
                 |  y (DAC)  -g x2 |  y    v
                 +-----------------+--[comparator]--> BIT --> [sinc3] --> DATA, VALID
-CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CH, RST, ARM
+CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CIX CIS, CH, RST, ARM
 ```
 
 ## 1 Results
 
-The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run and says whether it is from the schematic or from the extraction of ota1 and int1_sc. "The CI run" is the run of .ci/run on a clean clone of commit b47a565 with an empty HOME (2026-12-23, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/modulator.toml, with only signoff/pending rows failing); an earlier CI run of commit 1685c69, the same circuit and benches, gave the same figure for every row quoted here. The commits after b47a565 change documents and scripts/cpu_watch.sh only and were not run through CI again.
+The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run and says where ota1 and int1_sc came from: "merged" is the capacitance-only extraction of the drawn cells with parallel fingers merged, which every bench of signoff/modulator.toml takes, and "extracted" the finger-by-finger extraction that signoff/core.toml takes. The other blocks are always schematics. "The CI run" is the run of .ci/run on a clean clone of commit 5ae8f50 with an empty HOME (2026-12-24, 8 cores, 3189 s): SIGNOFF PASS for signoff/core.toml, and SIGNOFF OPEN for signoff/modulator.toml, where only signoff/pending rows failed. The commits after 5ae8f50 change documents and signoff/pending's wording only and were not run through CI again.
 
 The block rows are given in the following table.
 
 | Row | Limit | Worst | Where | Source and run |
 |---|---|---|---|---|
-| noise_quiet (.noise estimate) | at most 20 µVrms | 17.65 | ff | schematic, the CI run; 17.81 extracted, an earlier `signoff sim` of noise when signoff/modulator.toml took ota1 and int1_sc from their extraction (design notes, section 1.16) |
-| flicker_quiet (.noise estimate, chopped) | at most 5 µVrms | 1.54 | ff | schematic, the CI run; 1.50 extracted, from the same earlier `signoff sim` of noise (design notes, section 1.17) |
-| ota_gain_fast / quiet | at least 55 dB | 67.55 / 71.03 | ss | extracted, signoff/core.toml in the CI run |
-| ota_pm_fast / quiet (p2) | at least 60 deg | 82.9 / 82.8 | ff | extracted, signoff/core.toml in the CI run |
-| ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 69.4 / 73.9 | ss | extracted, signoff/core.toml in the CI run |
+| noise_quiet (.noise estimate) | at most 20 µVrms | 17.77 | ff | merged, the CI run (14.81 at tt, 12.35 at ss) |
+| flicker_quiet (.noise estimate, chopped) | at most 5 µVrms | 1.50 | ff | merged, the CI run |
+| ota_gain_fast / quiet | at least 55 dB | 67.55 / 71.03 | ss | extracted, signoff/core.toml in the CI run; merged gives the same to 0.01 dB |
+| ota_pm_fast / quiet (p2) | at least 60 deg | 82.9 / 82.7 | ff | extracted, signoff/core.toml in the CI run |
+| ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 69.5 / 73.9 | ss | extracted, signoff/core.toml in the CI run |
 | cm_pm_ota1 | at least 45 deg | 76.3 | ss | extracted, signoff/core.toml in the CI run |
-| settle_fast | at most 80 ns | 75.1 | ff | extracted, signoff/core.toml in the CI run (65.0 to 75.1); schematic 52.7 to 66.5 in the same run |
-| settle_quiet | at most 320 ns | 196.2 | ff | extracted, signoff/core.toml in the CI run (192.3 to 196.2); schematic 97.1 to 103.7 in the same run |
+| settle_fast | at most 80 ns | 74.9 | ff | merged, int1_settle in the CI run (65.3 to 74.9) |
+| settle_quiet | at most 320 ns | 196.5 | ff | merged, int1_settle in the CI run (193.2 to 196.5) |
 | comparator_offset (20 samples) | at most 20 mV | 10.25 | ff | schematic, the CI run |
-| ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00032 | ss | schematic, the CI run; raw offset 2.86 mV (`signoff sim` of ota1_offset) |
-| clock_gap / clock_gap_max | 1 to 3 ns | 1.646 / 2.213 | ff / ss | schematic, the CI run |
-| clock_lead / clock_lead_max | 0.5 to 1 ns | 0.638 / 0.846 | ff / ss | schematic, the CI run |
-| clock_chop | at least 0 ns | 0.641 | ff | schematic, the CI run |
+| ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00018 | ss | merged, the CI run |
+| clock_gap / clock_gap_max | 1 to 3 ns | 1.676 / 2.467 | ff / ss | schematic, the CI run |
+| clock_lead / clock_lead_max | 0.5 to 1 ns | 0.655 / 0.830 | ff / ss | schematic, the CI run |
+| clock_chop, clock_chop_order, clock_chop_gap (project rows) | at least 0 ns | 0.333, 0.250, 0.056 | ff | schematic, the CI run |
 | int1_cs_ci_ratio | at most 1% | 0.143 | ff | extracted, signoff/core.toml in the CI run |
+| leak_error (project row, int1_gain) | within ±0.001 | -0.00077 | ss | merged, the CI run (-0.00067 at tt, -0.00055 at ff) |
+| gain_error_pct (project row, int1_gain) | within ±0.2% | 0.214, not met | tt | merged, the CI run (0.184 at ss, 0.150 at ff); pending, design notes, section 2.5 |
 
-The drawn core passes the kit's DRC and netgen LVS (signoff/core.toml in the CI run, SIGNOFF PASS). ota1 takes 17,221 µm² and int1_sc 42,415 µm². The extracted resonator units are 2.1 to 2.5 times their drawn value, which signoff/pending lists.
+The drawn core passes the kit's DRC and netgen LVS (signoff/core.toml in the CI run, SIGNOFF PASS). ota1 takes 17,545 µm² and int1_sc 42,666 µm². The extracted resonator units are 2.1 to 2.5 times their drawn value, which signoff/pending lists, and int1_gain fits g at 0.0039 (fast) and 0.00083 (quiet) at tt against 0.002 and 0.0005.
 
-The whole-circuit rows are given in the following table.
+The whole-circuit rows are given in the following table. DC levels are read as the specification reads them, a sinc3 of 54 (160 bits) after 32 decisions dropped from the reset's release.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| startup | at most 16 clocks | 7 at ff (5 at tt and ss) | schematic, the CI run |
-| startup_sum | at most 20 mV | 14.7 at ff (9.8 at tt, 7.5 at ss) | schematic, the CI run |
-| mode_switch_settle (project row) | at most 9 us | 3.90 at ss (2.54 at tt, 2.34 at ff) | schematic, the CI run |
-| power_fast / power_quiet | at most 0.6 / 0.2 mW | 0.457 / 0.164 at tt | schematic, the CI run |
-| modulator_fast | at most 2% FS | 0.98 at ss (0.92 at tt, 0.06 at ff) | schematic, agree_fast in the CI run, +50% input |
-| modulator_quiet | at most 2% FS | 0.90 at ss (0.82 at tt, 0.06 at ff) | schematic, agree_quiet in the CI run, +50% input |
-| modulator_tt | at most 2% FS | 0.96 at tt | schematic, modulator_tt in the CI run, 0 and -50% input in both modes |
+| startup | at most 16 clocks | 5 at ff (4 at tt and ss) | merged, the CI run |
+| startup_sum | at most 20 mV | 18.7 at ff (12.1 at tt, 9.2 at ss) | merged, the CI run |
+| mode_switch_settle (project row) | at most 9 us | 4.29 at ss (2.73 at tt, 2.54 at ff) | merged, the CI run |
+| power_fast / power_quiet | at most 0.6 / 0.2 mW | 0.457 / 0.164 at tt | merged, the CI run |
+| modulator_fast | at most 2% FS | 0.062 at ff (0.034 at tt, 0.050 at ss): 299.25, 299.59 and 299.41 mV | merged, agree_fast in the CI run, +50% input |
+| modulator_quiet | at most 2% FS | 0.022 at tt (0.001 at ss, 0.011 at ff): 300.27, 300.02 and 300.13 mV | merged, agree_quiet in the CI run, +50% input |
+| modulator_tt | at most 2% FS | 0.048 at tt: 0.17 and -299.43 mV fast, 0.20 and -300.01 mV quiet | merged, modulator_tt in the CI run, 0 and -50% input |
 
-A whole fast-mode run at +50% input of 64 clocks after the reset gave a ones density of exactly 0.75 at tt (schematic, a scratch `signoff sim` deck), as the loop requires.
+The DC levels at +50% lie within 0.07% FS of the input at every corner, what the ideal loop's window gives (design notes, section 1.29); before the chopper change of design notes section 1.28 they read about 0.9% FS high at tt and ss. A whole fast-mode run at +50% input of 64 clocks after the reset gave a ones density of exactly 0.75 at tt (schematic, a scratch `signoff sim` deck), as the loop requires.
 
 ## 2 Design
 
@@ -63,7 +65,7 @@ The loop is
 
 with a1 = b1 = 0.2, a2 = 0.4, b2 = 0.16 and g = 0.0005 (quiet) or 0.002 (fast). Both integrators are delaying and bottom-plate sampled. They sample in p1 and integrate in p2. The comparator fires at the start of p1, and its SR latch holds y through p2, where the DAC switches use it. The first integrator shares Cs (1 pF a side) between the input and the DAC, so the DC gain is VIN / VREF whatever Cs / Ci is. MODE switches in three more equal legs of every OTA current source, so each device keeps its current density in both modes, and it switches in three more resonator units.
 
-ota1 is chopped at fs/2. One chopper sits between the summing nodes and the OTA inputs, the other between the OTA outputs and the integrator outputs, and both turn over on the rising edge of P2B, after every p2 switch has opened. Its offset and flicker then alternate in sign from clock to clock and land at fs/2, a triple zero of the sinc3 in both modes.
+ota1 is chopped at fs/2. One chopper sits between the summing nodes and the OTA inputs, the other between the OTA outputs and the integrator outputs. After every p2 switch has opened, the input chopper turns over first on its own non-overlapping phases (CIX, CIS), and the output chopper follows once the input chopper has finished. Turned over together, they moved charge between the summing nodes in proportion to x1, which read as a DC gain of 1.037 (design notes, section 1.28). The offset and flicker of ota1 alternate in sign from clock to clock and land at fs/2, a triple zero of the sinc3 in both modes.
 
 The first OTA was sized from the nonideal integrator model of Davis and Fischer, "Behavioral modeling of delta-sigma modulators" (section 3), written as real-number SystemVerilog in model/ and swept over GBW and slew rate by `make sweep` (section 5).
 
@@ -99,14 +101,14 @@ Every leaf cell is an xschem schematic in xschem/, kept by hand with the reason 
 | int1_sc | xschem/int1_sc.sch | Cs 1 pF, Ci 5 pF (five 1 pF units), four 2.5 fF resonator units a side, switches, both choppers of ota1, reset switches; drawn |
 | int2_sc | xschem/int2_sc.sch | Cs2a 0.2 pF, Cs2b 0.08 pF, Ci2 0.5 pF a side, switches, reset switches |
 | comparator | xschem/comparator.sch | StrongARM latch on VDDA, NAND SR latch on VDDD with the preset |
-| clkgen | xschem/clkgen.sch | non-overlapping phases with early phases, DAC and MODE gating, reset and chopper flip-flops, drivers |
+| clkgen | xschem/clkgen.sch | non-overlapping phases with early phases from snapped ramps, DAC and MODE gating, reset and chopper latches, the input chopper's non-overlapping phases and the output chopper's phases after them, drivers; 158 devices |
 | bias | xschem/bias.sch | wide-swing cascoded mirror bank from IBIAS, VCMI |
 | int1, int2 | spice/int1.spice, spice/int2.spice | each OTA with its capacitor network |
 | modulator | spice/modulator.spice | the whole analog circuit |
 
 The schematic netlists are made by `make netlist` into build/netlist/. Cells that are not drawn carry junction areas and estimated wire loads: the kit's MOS model computes the source and drain areas of a pre-layout device from its width and finger count, and cap_cpara devices (model cparasitic) load every internal net with 1 fF a device terminal and at least 2 fF. Nets between cells get their loads in the SPICE levels.
 
-ota1 and int1_sc are drawn by layout/core.tcl and layout/int1_sc.tcl in Magic. The input pair is one interdigitated device with dummies at both ends, matched pairs sit side by side in the same orientation, and Cs and Ci of both sides form one common-centroid array of twelve 1 pF units inside a ring of dummies. `make core` draws them and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows on the extraction), signoff/core.toml simulates both cells from their extraction in ota1_gain, ota1_loop, int1_settle and int1_caps, with the other blocks from their schematics, while the whole-modulator benches of signoff/modulator.toml take their schematics with estimated wire loads (design notes, sections 1.23 and 1.25). layout/core.png shows the two cells.
+ota1 and int1_sc are drawn by layout/core.tcl and layout/int1_sc.tcl in Magic. The input pair is one interdigitated device with dummies at both ends, matched pairs sit side by side in the same orientation, and Cs and Ci of both sides form one common-centroid array of twelve 1 pF units inside a ring of dummies. `make core` draws them and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, and ota1_gain, ota1_loop and int1_caps on the finger-by-finger extraction). `make core-layout` also writes an extraction of each cell with its parallel fingers merged, which signoff matches against the schematic, and every bench of signoff/modulator.toml, the whole-modulator benches among them, simulates ota1 and int1_sc from it, with the other blocks from their schematics (design notes, section 1.30). layout/core.png shows the two cells.
 
 ## 5 Sizing of the first OTA
 
@@ -128,31 +130,30 @@ On a fresh machine the main job and the tests are run as follows. Each command b
     make modulator CORNER=ss MODE=fast
     make test
 
-`make modulator` prints the DC level of the whole modulator at +50% input. .ci/run installs the Debian packages, runs `make test` and then `signoff run` on signoff/core.toml and signoff/modulator.toml, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`. Outside CI, `make crossings` runs each block's shortest bench at the crossed corners, and `make regress` reruns the transients that once stopped on a time step too small.
+`make modulator` draws and extracts the core, runs agree_MODE at CORNER, and prints the DC level of the whole modulator at +50% input; it passes when its row, modulator_fast or modulator_quiet, is met (the bench's agreement row waits for the calibrated model). .ci/run installs the Debian packages, runs `make test` and then `signoff run` on signoff/core.toml and signoff/modulator.toml, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`. Outside CI, `make crossings` runs each block's shortest bench at the crossed corners, and `make regress` reruns the transients that once stopped on a time step too small.
 
-The CPU time of each bench is given in the following table. It comes from the CI run: scripts/cpu_watch.sh read the CPU time of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed, as some mismatch samples and one int1_caps run were). All runs are schematic except those of signoff/core.toml, which take ota1 and int1_sc from their extraction.
+The CPU time of each bench is given in the following table. It comes from the CI run: scripts/cpu_watch.sh read the CPU time of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed, as some mismatch samples were). The runs of signoff/modulator.toml take ota1 and int1_sc from the merged extraction, and those of signoff/core.toml from the finger-by-finger extraction.
 
 | Configuration / bench | Runs | CPU-min, all runs | CPU-min, longest run |
 |---|---|---|---|
-| modulator / modulator_tt (0 and -50%, both modes, 111 clocks each) | 4 | 99.3 | 26.1 |
-| modulator / agree_quiet (+50%, 111 clocks) | 3 | 69.8 | 24.0 |
-| modulator / agree_fast (+50%, 111 clocks) | 3 | 65.2 | 22.1 |
-| modulator / mode_switch (28 quiet and 62 fast clocks) | 3 | 61.7 | 21.5 |
-| core / int1_settle (extracted) | 3 | 52.0 | 18.1 |
-| modulator / int1_settle | 3 | 38.4 | 13.3 |
-| modulator / startup (49 quiet clocks) | 3 | 33.5 | 11.6 |
-| modulator / power (45 clocks of each mode in turn) | 1 | 20.9 | 20.9 |
-| modulator / clkgen_phases | 3 | 6.3 | 2.4 |
-| modulator / comparator_decide | 3 | 5.3 | 1.9 |
-| modulator / ota1_offset (20 samples a corner) | 39 seen | 2.2 | 0.2 |
-| modulator / comparator_offset (20 samples a corner), and again in the planted comparator fault | 58 and 54 seen | 2.0 and 2.1 | 0.1 |
-| core / ota1_gain, ota1_loop (extracted) | 3 each | 1.4, 1.1 | 0.5 |
-| modulator / noise, ota1_gain, ota1_loop, ota2_loop | 3 each | 0.8, 0.3, 0.3, 0.3 | 0.3 |
+| modulator / modulator_tt (0 and -50%, both modes, 217 clocks each) | 4 | 95.0 | 26.4 |
+| modulator / agree_quiet (+50%, 217 clocks) | 3 | 72.6 | 24.8 |
+| modulator / agree_fast (+50%, 217 clocks) | 3 | 58.0 | 19.5 |
+| modulator / int1_gain (73 clocks of each mode, int1 and int2 with clkgen) | 3 | 48.5 | 16.6 |
+| modulator / mode_switch (28 quiet and 62 fast clocks) | 3 | 31.2 | 10.6 |
+| modulator / int1_settle | 3 | 17.4 | 6.3 |
+| modulator / startup (49 quiet clocks) | 3 | 17.3 | 6.0 |
+| modulator / power (45 clocks of each mode in turn) | 1 | 9.4 | 9.4 |
+| modulator / ota1_offset (20 samples a corner) | 44 seen | 5.7 | 0.3 |
+| modulator / comparator_decide, clkgen_phases | 3 each | 3.9, 2.0 | 1.3, 0.7 |
+| modulator / comparator_offset (20 samples a corner), and again in the planted comparator fault | 56 and 49 seen | 1.3 and 1.5 | 0.1 |
+| core / ota1_loop, ota1_gain, int1_caps | 3, 3, 1 seen | 1.1, 0.9, 0.0 | 0.4 |
+| modulator / noise, ota1_gain, ota2_loop, ota1_loop | 3 each | 0.6, 0.3, 0.2, 0.2 | 0.2 |
 
-The ngspice runs add up to 463 CPU-minutes. A whole-modulator clock takes 600 accepted and 223 rejected time points in the fast mode with the 2 ns step limit, and 700 and 229 in the quiet mode with the 4 ns limit (design notes, section 1.23: a 48-clock run at tt, schematic, ngspice alone, read with rusage).
+The ngspice runs add up to 367 CPU-minutes, 349 of them in the eight benches that simulate the whole modulator or int1 with clkgen. A whole-modulator clock costs 5.70 CPU-s in the fast mode and 6.58 in the quiet mode at tt with ngspice alone, at reltol 1e-4 and with the merged core (48-clock runs at 0%, design notes, section 1.31), against 11.4 and 11.8 with the clock generator before it. In the CI run the longest agree runs cost 5.4 (fast) and 6.9 (quiet, 2 ns step limit since design notes, section 1.33) CPU-s a clock over their 217 clocks. At reltol 1e-3 a clock would cost 3.66 and 3.78 CPU-s, and the DC levels agree with those at 1e-4 within 0.02% FS, but a 216-clock quiet run at ff stopped on a time step too small at both step limits (design notes, section 1.32), so every deck keeps 1e-4. The 2 CPU-s a clock that was aimed at is not met; 5.70 and 6.58 CPU-s (the quiet figure with the earlier 4 ns step limit) are the best figures at 1e-4.
 
-The CI run (commit b47a565, clean clone, empty HOME, 8 cores) took 3850 s (64.2 min) of wall time and 472 CPU-minutes. signoff/core.toml passed, its spec section taking 1506 s, while signoff/modulator.toml ran beside it and took 3774 s in its spec section. An earlier CI run of commit 1685c69, the same circuit and benches, gave the same figure for every row quoted here in 3338 s (55.6 min) and 417 CPU-minutes; the CI run of the landing before (commit 8804711, the two configurations one after the other) took 4936 s (82 min). The 25-minute aim is not met, and 55.6 minutes is the best figure. A whole-modulator clock costs 8 to 10 CPU-s at tt with ngspice alone, most of it in the 4 ns after each clock edge and mostly in clkgen (design notes, section 1.23), and 12 to 14 CPU-s in the CI run, eight runs side by side (the longest agree and modulator_tt runs over their 111 clocks); the whole-modulator benches above take 440 of the 463 CPU-minutes, which 8 cores cannot run in less than 55 minutes. Looser tolerances halve the cost a clock but stopped the quiet runs on a time step too small (design notes, section 1.23). Meeting 25 minutes needs fewer transistor clocks in CI.
+The CI run (commit 5ae8f50, clean clone, empty HOME, 8 cores) took 3189 s (53.2 min) of wall time, 3119 s of it in the spec section of signoff/modulator.toml on 7 cores, while signoff/core.toml passed on the eighth in 172 s of spec. The 30-minute aim is not met, and 53.2 minutes is the best figure of a CI run that passed (the CI run of commit 7318751 took 44 minutes but failed: a quiet run with a 4 ns step limit stopped, and startup missed at ff). The analysis is as follows. The specification's DC reading needs 217 clocks a DC run, and CI holds about 3,300 clocks of the whole circuit or of int1 with clkgen (six agree runs and four modulator_tt runs of 217 clocks, int1_gain, mode_switch, startup, power and int1_settle). At 5.4 to 7.3 CPU-s a clock, those benches take 349 CPU-minutes, which 7 cores cannot run in less than 50 minutes. 30 minutes on 7 cores leaves about 200 CPU-minutes, or at most about 3.6 CPU-s a clock: only reltol 1e-3 (3.7 to 3.8) comes near, and it stops. The whole run stays well inside 90 minutes. signoff/pending lists the clock cost and the CI time as ci-time.
 
 ## 7 Open items
 
-signoff/pending lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the calibrated model and its rows (sndr_model, dc_model and the agreement figures), the decimator and its flow, and the planted model and logic faults.
+signoff/pending lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the calibrated model and its rows (sndr_model, dc_model and the agreement figures), the decimator and its flow, and the planted model and logic faults. Of the built rows it lists gain_error_pct (0.214% at tt against 0.2, four recorded attempts), the wiring of the drawn resonator units, the share of the input pair in the noise, ota1's gain at ff, 85 C and 1.08 V (outside CI), and the cost of a simulated clock with the CI time (ci-time).
