@@ -351,9 +351,9 @@ listed in the following table, serious ones first.
        resonator units are 23 to 27 fF a side against 10.8 fF.
      - serious
      - Open: the core is to be redrawn with its signal nets placed short.
-     - Open. With the merged extraction int1_gain fits g = 0.0042 (fast)
-       and 0.00083 (quiet) at tt against 0.002 and 0.0005; signoff/pending
-       lists int1-resonator-wiring.
+     - Open. On the merged extraction int1_gain fits g = 0.0039 (fast)
+       and 0.00083 (quiet) at tt against 0.002 and 0.0005 (the CI run of
+       commit 5ae8f50); signoff/pending lists int1-resonator-wiring.
    * - E6
      - ota1 gain at ff, 85 C, 1.08 V is 51.4 dB in the fast mode against 55.
      - minor
