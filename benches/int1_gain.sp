@@ -156,12 +156,12 @@ xg x1p x1n clk ch rst y x2p x2n gainrig fast={fast} fclk={fclk}
 * Each record runs to the end of p1 after schedule clock 47, which is
 * clock 72 from the first edge, and measure.int1gain samples it at the
 * clock edges. int2's free output (x2f) is kept for a fit of int2 as well.
+* Both modes limit the step to 2 ns, as the rig's decks do.
 .control
 set wr_singlescale
 set wr_vecnames
 foreach fclk 5.12e6 1.28e6
   set mode = fast
-  let tmax = 2n
   if $fclk < 2e6
     set mode = quiet
     alterparam fast=0
@@ -170,7 +170,7 @@ foreach fclk 5.12e6 1.28e6
   end
   let per = 1/$fclk
   let tstop = 1u + 73.2*per
-  tran 1n $&tstop 0 $&tmax uic
+  tran 1n $&tstop 0 2n uic
   let x1 = v(x1p) - v(x1n)
   let u = v(xg.vinp) - v(xg.vinn)
   let x2 = v(x2p) - v(x2n)
