@@ -16,7 +16,7 @@ CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CIX CIS, CH
 
 ## 1 Results
 
-The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run and says where ota1 and int1_sc came from: "merged" is the capacitance-only extraction of the drawn cells with parallel fingers merged, which every bench of signoff/modulator.toml takes, and "extracted" the finger-by-finger extraction that signoff/core.toml takes. The other blocks are always schematics. "The CI run" is the run of .ci/run on a clean clone of commit 5ae8f50 with an empty HOME (2026-12-24, 8 cores, 3189 s): SIGNOFF PASS for signoff/core.toml, and SIGNOFF OPEN for signoff/modulator.toml, where only signoff/pending rows failed. The commits after 5ae8f50 change documents and signoff/pending only and were not run through CI again.
+The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run and says where ota1 and int1_sc came from: "merged" is the capacitance-only extraction of the drawn cells with parallel fingers merged, which every bench of signoff/modulator.toml takes, and "extracted" the finger-by-finger extraction that signoff/core.toml takes. The other blocks are always schematics. "The CI run" is the run of .ci/run on a clean clone of commit 5ae8f50 with an empty HOME (2026-12-24, 8 cores, 3189 s): SIGNOFF PASS for signoff/core.toml, and SIGNOFF OPEN for signoff/modulator.toml, where only signoff/pending rows failed. The commits after 5ae8f50 change documents and signoff/pending, and drop an unused step-limit variable from benches/int1_gain.sp (a `signoff sim` of int1_gain at tt afterwards gave the CI run's figures, 0.2141% and -0.000671); they were not run through CI again.
 
 The block rows are given in the following table.
 
