@@ -14,7 +14,7 @@ PYTHON_BASE := $(firstword $(wildcard /usr/bin/python3) python3)
 VENV        := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv modulator test signoff clean
+.PHONY: all netlist venv modulator decim test signoff clean
 
 include model/model.mk
 
@@ -60,6 +60,13 @@ modulator: netlist venv core-layout
 	@grep -q '^row modulator_$(MODE), met' build/signoff/make_modulator.log
 
 # ==============================================================================
+# Decimator
+# ==============================================================================
+
+# The reset test and the bench on the model, then the flow
+decim: decim-sim decim-flow
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
@@ -76,3 +83,5 @@ clean:
 include layout/core.mk
 include benches/crossings.mk
 include benches/regress/regress.mk
+include rtl/decim.mk
+include rtl/flow.mk

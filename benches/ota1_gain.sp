@@ -77,6 +77,15 @@ foreach copy q f
   set low = "$&vlo"
   set high = "$&vhi"
 
+  * Saturation level, the smaller output swing at the ends of the sweep
+  meas dc swing_lo find vod at=-4m
+  meas dc swing_hi find vod at=4m
+  let sat = abs(swing_hi)
+  if abs(swing_lo) < sat
+    let sat = abs(swing_lo)
+  end
+  set sat_$copy = "$&sat"
+
   * Least small-signal gain over that range
   save all
   set least = 1e12
@@ -97,5 +106,7 @@ end
 
 echo "gain_quiet_db = $gain_q"
 echo "gain_fast_db = $gain_f"
+echo "sat_quiet_v = $sat_q"
+echo "sat_fast_v = $sat_f"
 .endc
 .end

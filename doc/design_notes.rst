@@ -886,6 +886,86 @@ minutes, so the 30-minute aim needs about 3.6 CPU-s a clock or fewer
 clocks, and the specification's window fixes the clocks of a DC run
 (README, section 6). No deck stopped.
 
+1.37 The calibrated model
+-------------------------
+
+The model takes its parameters from the block decks at the corner of its
+bench (scripts/profile.tcl): A0 from ota1_gain's least gain over the
+output range, ota1's and ota2's settling time constant as 1 / (2 pi f)
+at their p2 loop crossover (ota1_loop, ota2_loop), ota2's A0 from its DC
+loop gain over its feedback factor, the saturation level from the output
+swing at the ends of ota1_gain's sweep (which now prints it), ota1's
+slew rate from ota1_slew, a2 and b2 from the capacitors of int2_sc in
+the netlist, and the input noise as the .noise estimate of the noise
+bench, thermal and chopped flicker together.
+
+The first profile fitted the slew rate to int1_settle's 0.1% settling
+time by the model's own mixed settling. In the quiet mode that read
+1.4 V/us at tt (194 ns for the 0.24 V step with a 7.9 ns time constant),
+far below what the tail current gives: with the quiet-mode current in
+the fast mode (section 1.39) the same step settled in 90 ns. The quiet
+settling of the extracted core is slow for another reason, the
+resonator wiring that signoff/pending lists. The fit also needed
+int1_settle, 6 CPU-minutes a corner, in every model bench. ota1_slew
+now steps ota1 in its p2 network (Cs 1 pF, Ci 5 pF, 0.2 pF load, the
+CMFB held as in ota1_gain) and reads the rate between 20% and 80% of
+the step: 19.1 V/us (quiet) and 55.6 V/us (fast) at tt, in 7 s. A step
+that settles linearly reads there as 0.43 of its initial rate, so the
+figure never overstates the rate. The model thus does not carry the slow
+quiet-mode settling of the extracted core, and sndr_model does not run
+int1_settle.
+
+`signoff sim` of sndr_model (merged extraction of the core, -6 dBFS, four
+seeds of 65536 clocks) gave 82.67, 84.04 and 81.44 dB in the quiet mode
+and 72.43, 72.96 and 71.83 dB in the fast mode at tt, ss and ff, as the
+noise budget expects (about 82, 80 and 72 dB). The ideal loop reads
+88.80 and 73.34 dB. With the comparator offset at +-20 mV and the clip
+taken off, x1 peaks at 0.37 to 0.39 V and x2 at 0.28 to 0.34 V at
+-3 dBFS, against saturation levels of 0.76 to 0.84 V. Neither the leak
+and input-to-DAC ratio that int1_gain fits nor the extracted resonator
+(g about 2.3 times its design value) is in the model yet: int1_gain
+costs 16 CPU-minutes a corner, too much to run again in every model
+bench, and the profile keeps the design's a1, b1 and g.
+
+dc_model runs ota1_gain, ota1_offset and int1_caps in each mismatch
+sample. Cs carries both the input and the DAC charge, so its mismatch
+leaves their ratio exact, and the sample moves a1 and b1 through Cs / Ci
+and the input through the offset that chopping leaves. Two samples at
+each corner read at most 0.024% FS (quiet) and 0.062% FS (fast), the
+error of the window reading itself. agree_fast at tt read 299.59 mV on
+the transistors and 299.51 mV on the model, 0.006% FS apart.
+
+1.38 The sinc3 decimator
+------------------------
+
+rtl/sinc3.sv first loaded the mode into its register under the
+asynchronous reset, which the flow could not map onto any flip-flop of
+the kit, and which the Icarus and Verilator benches did not notice. The
+mode register now loads on the clock while RST_N is low, as the reset's
+running clock allows. The routed block has positive setup and hold
+slack at both corners, 0 detailed-route violations, and 11 violations
+from the kit's KLayout deck, all of them density and fill rules written
+for a whole chip (signoff/pending).
+
+1.39 The planted model fault
+----------------------------
+
+The first circuit fault aimed at sndr_model swaps MODE and MODEB where
+spice/int1.spice places ota1, so that ota1 runs its quiet-mode current in
+the fast mode. It is not caught. With the first profile, fast-mode
+settling went from 71 to 90 ns and still entered the 0.1% band within
+p2, the fitted slew rate went from 3.85 to 2.94 V/us, and the model read
+72.96 dB; with the present profile it reads 72.90 dB (`signoff sim` at
+tt on patched copies). ota1_gain, ota1_loop and ota1_slew place ota1
+directly, so they do not see the slip, and the model is right that a
+quarter of the fast-mode current still completes the step. The case
+stays as a listed miss. A bias reference drawn four times too wide was
+tried next and dropped unfinished, because ota1_slew reads the fast-mode
+slew rate at about 11 times the 5 V/us that the sweep needs (README,
+section 5), so a quarter of it would still pass. The fault that is caught draws
+the second integrator's DAC capacitor Cs2b at the size of Cs2a, which
+the profile reads from the netlist: sndr_fast reads 66.32 dB at tt.
+
 2 Attempts at missed limits
 ===========================
 

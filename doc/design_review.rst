@@ -42,15 +42,18 @@ signoff/pending.
      - Resonator -g x2 into the first integrator (Cr against Ci), g = 0.002
        fast and 0.0005 quiet.
      - tests/test_model.py ``test_ideal_loop_sqnr`` feeds the ideal loop's
-       bitstream to the spectrum code. It passes in every CI run. sndr_model, which will
-       print the ideal SQNR beside the row figures, is not built yet.
+       bitstream to the spectrum code. It passes in every CI run. sndr_model
+       prints the ideal SQNR beside the row figures: 88.80 dB (quiet) and
+       73.34 dB (fast), with 82.67 and 72.43 dB from the calibrated model at
+       tt (``signoff sim``, design notes, section 1.37).
    * - R2
      - One CI run: a settling profile in each of the 60 dc_model samples costs
        about 100 CPU-min.
      - serious
      - dc_model samples run operating-point and DC decks only; the transient
        profile stays in sndr_model and the agree benches.
-     - dc_model is not built yet (signoff/pending). The README lists the CPU
+     - dc_model runs ota1_gain, ota1_offset and int1_caps in each sample (no
+       transient), about 0.5 CPU-min a sample. The README lists the CPU
        time of each bench and the wall time of the CI run.
    * - R3
      - Quiet mode, 94 ones in a row: the sinc3 sum of 32768 wraps to -32768
@@ -58,8 +61,10 @@ signoff/pending.
      - serious
      - 17-bit state, DATA scaled to ±32768 at full scale in both modes and
        clipped to +32767.
-     - The decimator is not built yet. Its rule is in the README (section 2)
-       and its bench cases stand in signoff/pending.
+     - decim bench (scripts/decim.tcl): constant-one and constant-zero
+       streams and the model at +99% and +105% in both modes, every word
+       against a reference sinc3 written in the bench and every word
+       positive; 0 failures. The planted clip fault fails it.
    * - R4
      - modulator_tt at exactly 0 V input: a symmetric latch and integrators
        can sit at 0 V differential, so the DC level rests on round-off.
@@ -80,16 +85,18 @@ signoff/pending.
        int2 settle within 2 mV in 1.4 and 1.2 µs, but a bias line takes
        15.8 µs against the 9 µs of the plan. The 6-word hold-off of VALID
        (18.75 µs fast) still covers it, and the miss stands in
-       signoff/pending. ss and ff were not run. The decimator's mid-word
-       MODE case is not built yet.
+       signoff/pending. ss and ff were not run. The decim bench changes MODE
+       in mid-word both ways and checks exactly 6 low words, then every word
+       against the reference; 0 failures.
    * - R6
      - -3 dBFS sine with 20 mV comparator offset: x2 reaches 0.41 V against
        ±0.4 V at ss.
      - minor
      - a2 = 0.4, b2 = 0.16 (Cs2a 0.2 pF, Cs2b 0.08 pF).
-     - The model prints the peaks of x1 and x2 (``make sweep``: 0.33 and
-       0.20 V at -6 dBFS). sndr_model, which prints them at -3 dBFS against
-       the measured saturation level, is not built yet.
+     - sndr_model prints the peaks at -3 dBFS with ±20 mV comparator offset
+       against the saturation level of ota1_gain at its corner: x1 0.37 to
+       0.39 V and x2 0.28 to 0.34 V against 0.76 to 0.84 V (``signoff sim``
+       at tt, ss and ff).
    * - R7
      - Quiet mode, ff, 85 C: quantization and OTA noise budgeted too low, so
        the stretch row is at risk.
@@ -118,8 +125,8 @@ signoff/pending.
      - serious
      - As R3, with constant-one and constant-zero streams in both modes in
        the decimator bench.
-     - Not built yet. The rule is in the README (section 2) and the bench
-       cases stand in signoff/pending.
+     - decim bench: constant-one and constant-zero streams in both modes,
+       0 failures; the planted clip fault fails it.
    * - S2
      - The noise bench was undefined. Integrating the static circuit's
        spectrum to 5 kHz gives 1 to 2 µVrms and would pass even with
@@ -150,8 +157,8 @@ signoff/pending.
      - serious
      - ±0.6 V reads as ±32768 (saturated) in both modes, the fast-mode sum
        shifted left by three bits, and the bench checks absolute codes.
-     - Not built yet. The rule is in the README (section 2) and stands in
-       signoff/pending.
+     - decim bench: the reference scales both modes to ±32768 and every word
+       is compared as an absolute code, 0 failures.
 
 3 Review of the first circuit
 =============================

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from .bitstream import MeasureError, dc_level, read_wrdata, sample_bits
+from .bitstream import MeasureError, dc_level, read_bits, read_wrdata, sample_bits
 
 SPAN   = 1.2                                   # V, full-scale span for percent
 INPUTS = {"0": 0.0, "p50": 0.3, "m50": -0.3}   # V differential
@@ -48,12 +48,26 @@ def measure_file(path, vddd, skip=0):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.dclevel",
-        description="Print the DC level of every dclevel_MODE_LEVEL.txt in a run folder.",
+        description="Print the DC level of every dclevel_MODE_LEVEL.txt in a run folder, "
+                    "or of one model bitstream.",
     )
-    parser.add_argument("--run", required=True, help="run folder of the bench")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--run", help="run folder of the bench")
+    source.add_argument("--bits", help="model bitstream from the reset's release, one 0 or 1 per line")
     parser.add_argument("--skip", type=int, default=0, metavar="N",
                         help="clocks of reset at the start of each run, whose decisions are dropped")
     args = parser.parse_args(argv)
+
+    if args.bits is not None:
+        try:
+            if args.skip != 0:
+                raise MeasureError("--skip applies to ngspice runs, not to a model bitstream")
+            level = dc_level(read_bits(args.bits))
+        except MeasureError as error:
+            print(f"dclevel: {error}", file=sys.stderr)
+            return 1
+        print(f"level_mv = {level * 1e3:.3f}")
+        return 0
 
     try:
         if args.skip < 0:

@@ -61,7 +61,10 @@ package model_config;
     string value;
 
     load();
-    if ($value$plusargs({name, "=%s"}, value)) return value;
+    if ($value$plusargs({name, "=%s"}, value)) begin
+      if (file_value.exists(name)) file_used[name] = 1;
+      return value;
+    end
     if (file_value.exists(name)) begin
       file_used[name] = 1;
       return file_value[name];
@@ -82,6 +85,19 @@ package model_config;
     if (count == 0 || rest != "")
       $fatal(1, "model: %s = %s is not a number", name, value);
     return result;
+  endfunction
+
+  // A parameter file may hold both modes' figures of a corner, as
+  // quiet_NAME and fast_NAME. Both are read, so that neither counts as
+  // unknown, and the mode's own figure goes ahead of a plain NAME.
+  function automatic real modal(string mode, string name, real fallback);
+    real quiet, fast;
+
+    quiet = number({"quiet_", name}, -1.0e300);
+    fast  = number({"fast_", name}, -1.0e300);
+    if (mode == "quiet" && quiet > -1.0e300) return quiet;
+    if (mode == "fast" && fast > -1.0e300)   return fast;
+    return number(name, fallback);
   endfunction
 
   // ============================================================================

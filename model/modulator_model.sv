@@ -97,7 +97,7 @@ module modulator_model (
     b1   = model_config::number("b1", 0.2);
     a2   = model_config::number("a2", 0.4);
     b2   = model_config::number("b2", 0.16);
-    g    = model_config::number("g", model_config::resonator(mode));
+    g    = model_config::modal(mode, "g", model_config::resonator(mode));
     vref = model_config::number("vref", 0.6);
 
     // Cs carries both the input and the DAC charge in int1
@@ -110,7 +110,7 @@ module modulator_model (
     for (int k = 0; k < 2; k++) begin
       name = $sformatf("ota%0d_", k + 1);
 
-      gain_db = model_config::number({name, "a0_db"}, 0.0);
+      gain_db = model_config::modal(mode, {name, "a0_db"}, 0.0);
       if (gain_db > 0.0) begin
         open_loop = 10.0 ** (gain_db / 20.0);
         gain[k]   = open_loop / (open_loop + 1.0 + alpha_of[k]);
@@ -121,27 +121,27 @@ module modulator_model (
       end
 
       // GBW and SR scale with load when the bench that measured them drove another one
-      load       = model_config::number({name, "load"}, 0.0);
-      bench_load = model_config::number({name, "bench_load"}, 0.0);
+      load       = model_config::modal(mode, {name, "load"}, 0.0);
+      bench_load = model_config::modal(mode, {name, "bench_load"}, 0.0);
       scale      = (load > 0.0 && bench_load > 0.0) ? load / bench_load : 1.0;
 
       // ota2 has no parasitic estimate, so its default feedback factor is the capacitor ratio alone
-      gbw     = model_config::number({name, "gbw"}, 0.0);
-      beta    = model_config::number({name, "beta"}, (k == 0) ? 0.8 : 1.0 / (1.0 + alpha_of[k]));
-      tau[k]  = model_config::number({name, "tau"}, 0.0);
+      gbw     = model_config::modal(mode, {name, "gbw"}, 0.0);
+      beta    = model_config::modal(mode, {name, "beta"}, (k == 0) ? 0.8 : 1.0 / (1.0 + alpha_of[k]));
+      tau[k]  = model_config::modal(mode, {name, "tau"}, 0.0);
       if (tau[k] <= 0.0 && gbw > 0.0)
         tau[k] = scale / (2.0 * model_config::PI * gbw * beta);
 
-      slew[k] = model_config::number({name, "sr"}, 0.0) / scale;
-      vsat[k] = model_config::number({name, "vsat"}, 0.0);
+      slew[k] = model_config::modal(mode, {name, "sr"}, 0.0) / scale;
+      vsat[k] = model_config::modal(mode, {name, "vsat"}, 0.0);
     end
 
-    comparator_offset = model_config::number("comparator_offset", 0.0);
-    input_offset      = model_config::number("offset", 0.0);
-    a1_input          = a1 * (1.0 + model_config::number("cs_ratio", 0.0));
+    comparator_offset = model_config::modal(mode, "comparator_offset", 0.0);
+    input_offset      = model_config::modal(mode, "offset", 0.0);
+    a1_input          = a1 * (1.0 + model_config::modal(mode, "cs_ratio", 0.0));
 
     // In-band rms over a white spectrum up to fs / 2
-    noise_sigma = model_config::number("noise_vrms", 0.0)
+    noise_sigma = model_config::modal(mode, "noise_vrms", 0.0)
                 * $sqrt(model_config::oversampling(mode));
     noise_state = longint'(model_config::number("seed", 1.0));
 

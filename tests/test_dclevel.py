@@ -184,3 +184,42 @@ def test_refuses_swapped_columns(tmp_path, write_wrdata, monkeypatch, capsys):
     assert status != 0
     assert figures == {}
     assert "columns" in error
+
+
+# ==============================================================================
+# Model bitstreams
+# ==============================================================================
+
+def write_bits(path, values):
+    path.write_text("".join("1\n" if value > 0 else "0\n" for value in values))
+    return path
+
+
+def test_model_bits_level(tmp_path, capsys):
+    bits = write_bits(tmp_path / "model.bits", decisions(193, low_window_bits=54))
+    assert dclevel.main(["--bits", str(bits)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["level_mv"]) == pytest.approx(FIRST_BOXCAR_LEVEL * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("low", [0, 54])
+def test_model_bits_sign(tmp_path, capsys, low):
+    values = [-value for value in decisions(193, low_window_bits=low)]
+    bits = write_bits(tmp_path / "model.bits", values)
+    assert dclevel.main(["--bits", str(bits)]) == 0
+    level = float(capsys.readouterr().out.split(" = ")[1])
+    expected = -0.6e3 if low == 0 else -FIRST_BOXCAR_LEVEL * 1e3
+    assert level == pytest.approx(expected, abs=1e-3)
+
+
+def test_model_bits_refuses_short_and_garbled(tmp_path, capsys):
+    short = write_bits(tmp_path / "short.bits", decisions(150))
+    assert dclevel.main(["--bits", str(short)]) == 1
+    assert dclevel.main(["--bits", str(CASES / "bits_garbled.txt")]) == 1
+    assert dclevel.main(["--bits", str(tmp_path / "missing.bits")]) == 1
+    assert "dclevel:" in capsys.readouterr().err
+
+
+def test_model_bits_refuses_skip(tmp_path, capsys):
+    bits = write_bits(tmp_path / "model.bits", decisions(193))
+    assert dclevel.main(["--bits", str(bits), "--skip", "24"]) == 1

@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------------------
+# pre_route.tcl   filler cells ahead of detailed routing
+# ------------------------------------------------------------------------------
+filler_placement $::env(FILL_CELLS)
+check_placement

@@ -18,6 +18,18 @@ CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CIX CIS, CH
 
 The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run and says where ota1 and int1_sc came from: "merged" is the capacitance-only extraction of the drawn cells with parallel fingers merged, which every bench of signoff/modulator.toml takes, and "extracted" the finger-by-finger extraction that signoff/core.toml takes. The other blocks are always schematics. "The CI run" is the run of .ci/run on a clean clone of commit 5ae8f50 with an empty HOME (2026-12-24, 8 cores, 3189 s): SIGNOFF PASS for signoff/core.toml, and SIGNOFF OPEN for signoff/modulator.toml, where only signoff/pending rows failed. The commits after 5ae8f50 change documents and signoff/pending, and drop an unused step-limit variable from benches/int1_gain.sp (a `signoff sim` of int1_gain at tt afterwards gave the CI run's figures, 0.2141% and -0.000671); they were not run through CI again.
 
+The headline rows come from the calibrated model, which takes its parameters from block decks run at the same corner inside its own bench (ota1 and int1_sc merged, the rest schematic), and from the decimator's benches. They are given in the following table, from `signoff sim` of each bench on the tree that went into the CI run below; that run's own figures are in its log.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| sndr_quiet (stretch 81 dB) | at least 78 dB | 82.67 | 84.04 | 81.44 | model, sndr_model, -6 dBFS, noise from .noise (estimate) |
+| sndr_fast | at least 70 dB | 72.43 | 72.96 | 71.83 | model, sndr_model |
+| dc_level_quiet / dc_level_fast (2 of the 20 samples) | at most 2% FS | 0.024 / 0.054 | 0.024 / 0.062 | 0.024 / 0.055 | model, dc_model, untrimmed, 0 and ±50% |
+| agreement_fast | at most 1% FS | 0.006 | | | model 299.51 mV against transistors 299.59 mV, agree_fast |
+| decim_bench, decim_reset | 0 | 0 failures, 0 unknowns | | | RTL, Verilator bench on the model and Icarus reset test |
+| decim_setup / decim_hold | at least 0 ns | 152.78 / 0.103 | | | routed decimator, worst of slow and fast with 5% derate |
+| decim_route | 0 violations | 11, not met | | | 0 detailed-route; 11 whole-chip density and fill rules of the kit's KLayout deck, pending |
+
 The block rows are given in the following table.
 
 | Row | Limit | Worst | Where | Source and run |
@@ -83,7 +95,7 @@ The ports of the modulator are listed in the following table.
 | MODE | in | VDDD | 0 quiet, 1 fast |
 | RST_N | in | VDDD | reset, active low |
 | BIT | out | VDDD | bitstream, 1 for +VREF |
-| DATA[15:0], VALID | out | VDDD | decimator word and its strobe (not built yet) |
+| DATA[15:0], VALID | out | VDDD | decimator word, two's complement, ±32768 at full scale and clipped at +32767, and its one-clock strobe, low for 3 words after reset and 6 after a MODE change |
 | VDDA, VDDD, VSS | supply | | 1.08 to 1.32 V, VDDD equal to VDDA |
 
 RST_N must be held low for at least 24 CLK periods with CLK running, after the supplies and IBIAS are up. While it is low, each OTA's outputs are shorted together, its summing nodes are tied to VCMI, the chopper is held in its straight state, and BIT reads 1. The switched-capacitor CMFB of both OTAs works only while CLK runs, which is why CLK must run through the reset. clkgen takes RST_N on the rising edge of P2B, so the integrators are released at the start of a p1, and it frees the comparator's latch one clock later, so that the first decision does not fall on x2 = 0. CLK must keep running whenever the IP is enabled, and MODE changes together with the CLK rate.
@@ -130,7 +142,7 @@ On a fresh machine the main job and the tests are run as follows. Each command b
     make modulator CORNER=ss MODE=fast
     make test
 
-`make modulator` draws and extracts the core, runs agree_MODE at CORNER, and prints the DC level of the whole modulator at +50% input; it passes when its row, modulator_fast or modulator_quiet, is met (the bench's agreement row waits for the calibrated model). .ci/run installs the Debian packages, runs `make test` and then `signoff run` on signoff/core.toml and signoff/modulator.toml, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`. Outside CI, `make crossings` runs each block's shortest bench at the crossed corners, and `make regress` reruns the transients that once stopped on a time step too small.
+`make modulator` draws and extracts the core, runs agree_MODE at CORNER, and prints the DC level of the whole modulator at +50% input beside the model's; it passes when its row, modulator_fast or modulator_quiet, is met. `make profile CORNER=ff` runs the block decks of the model at that corner and writes build/params/ff.tcl, and `make sndr CORNER=ss MODE=quiet` runs the model from that file at -6 dBFS and prints its in-band SNDR, whose noise is the .noise estimate. `make decim` runs the decimator's Icarus reset test and Verilator bench (scripts/decim.tcl) and then the kit's stock OpenROAD flow on it (scripts/decim_flow.tcl, flow/sinc3/). `make core` draws the first integrator and signs it off. .ci/run installs the Debian packages, runs `make test` and then `signoff run` on signoff/core.toml and signoff/modulator.toml, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`. Outside CI, `make crossings` runs each block's shortest bench at the crossed corners, and `make regress` reruns the transients that once stopped on a time step too small.
 
 The CPU time of each bench is given in the following table. It comes from the CI run: scripts/cpu_watch.sh read the CPU time of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed, as some mismatch samples were). The runs of signoff/modulator.toml take ota1 and int1_sc from the merged extraction, and those of signoff/core.toml from the finger-by-finger extraction.
 
@@ -156,4 +168,4 @@ The CI run (commit 5ae8f50, clean clone, empty HOME, 8 cores) took 3189 s (53.2 
 
 ## 7 Open items
 
-signoff/pending lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the calibrated model and its rows (sndr_model, dc_model and the agreement figures), the decimator and its flow, and the planted model and logic faults. Of the built rows it lists gain_error_pct (0.214% at tt against 0.2, four recorded attempts), the wiring of the drawn resonator units, the share of the input pair in the noise, ota1's gain at ff, 85 C and 1.08 V (outside CI), and the cost of a simulated clock with the CI time (ci-time).
+signoff/pending lists every row that is not met yet, with its figure: gain_error_pct (0.214% at tt against 0.2, four recorded attempts), the decimator's KLayout density rules, the wiring of the drawn resonator units, the share of the input pair in the noise, ota1's gain at ff, 85 C and 1.08 V (outside CI), the cost of a simulated clock with the CI time (ci-time), and the planted MODE swap of ota1, which the model does not catch (design notes, section 1.39).
