@@ -85,3 +85,4 @@ include benches/crossings.mk
 include benches/regress/regress.mk
 include rtl/decim.mk
 include rtl/flow.mk
+include doc/plots.mk
