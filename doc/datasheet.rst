@@ -98,8 +98,12 @@ with the CLK rate.
 4 Performance
 =============
 
-The performance at each corner is given in the following table, which is
-generated from the sign-off runs.
+The performance at each corner is given in the following table, which
+``make results`` generates from a sign-off run of signoff/modulator.toml.
+The netlist column is the label that signoff gives the run; in every bench
+of that configuration ota1 and int1_sc are simulated from their merged
+extraction and the other blocks from their schematics. The drawn core's
+own rows (DRC, LVS and the extracted OTA) are in the README.
 
 .. include:: results.rst
 

@@ -966,6 +966,18 @@ section 5), so a quarter of it would still pass. The fault that is caught draws
 the second integrator's DAC capacitor Cs2b at the size of Cs2a, which
 the profile reads from the netlist: sndr_fast reads 66.32 dB at tt.
 
+1.40 CI run with the model and the decimator
+--------------------------------------------
+
+The CI run of commit 1a7d626 (clean clone, empty HOME, 8 cores) passed in
+84 minutes: SIGNOFF PASS for signoff/core.toml, and SIGNOFF OPEN for
+signoff/modulator.toml, whose spec section took 4686 s and whose four
+faults 312 s. The longest whole-circuit runs cost more CPU than in the run
+of commit 5ae8f50 (a modulator_tt run 34.5 against 26.4 CPU-minutes),
+because the command benches start their block decks beside the long
+transients, so more ngspice runs than cores were running at times. The
+30-minute aim is further off (signoff/pending, ci-time).
+
 2 Attempts at missed limits
 ===========================
 
@@ -1135,3 +1147,30 @@ attempt, PMOS 4 um, meets the row at tt by 0.02%, inside the fit's
 standard error, on an edited extraction, with ss and ff not run; it was
 not drawn into the core, which is to be redrawn with its signal nets
 short. signoff/pending lists the row with its figure.
+
+2.6 Density rules of the routed decimator (decim_flow.violations)
+-----------------------------------------------------------------
+
+The routed sinc3 (1,250 cells, 17,981 µm², a 256 µm die) has no
+detailed-route violation, but the kit's KLayout deck that the flow runs
+(sg13g2_minimal) reports its global density rules: Activ 35 to 55%
+(AFil.g/g1, and AFil.g2/g3 over any 800 µm square), GatPoly at least
+15% (GFil.g), and Metal1 to Metal5 35 to 60% (M1.j/k to M5.j/k,
+M1Fil.h/k to M3Fil.h/k). The rules are written for a whole chip, and the
+deck has a switch that leaves them out, which stays on. The attempts are
+as follows (decim_flow at tt).
+
+1. Core utilisation 35%, place density 0.60, the platform's metal fill
+   (USE_FILL): 11 violations, all of them density rules. This is the
+   flow that is kept.
+2. Core utilisation 70% and place density 0.85, to raise the Activ and
+   Metal1 cover of the cells: 12 violations, M4Fil.h/k added.
+3. The kit's own filler script (filler.py in KLayout's batch mode) on
+   the routed GDS: its metal step waits on a dialog and was stopped, and
+   with the metal steps left out it wrote a GDS with no Activ or GatPoly
+   filler shape (layers 1/22 and 5/22 empty, read with the klayout
+   module).
+
+Activ and GatPoly fill need either the filler to run outside KLayout's
+GUI or the block to sit inside a chip whose fill covers it. The row stays
+in signoff/pending with 11 as its best figure.

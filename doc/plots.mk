@@ -15,3 +15,14 @@ $(VENV)/plots-ready: $(VENV)/ready
 # decks through signoff: `make profile CORNER=tt` writes both inputs.
 plots: $(MODEL_BIN) $(VENV)/plots-ready
 	python scripts/plots.py --params $(PLOT_PARAMS) --noise $(PLOT_NOISE)
+
+# The datasheet's table of rows at every corner, from the last full
+# signoff run of the modulator; RESULTS_RUN names that run in the table.
+RESULTS_RUN ?= the last signoff run of signoff/modulator.toml
+
+.PHONY: results
+
+results: venv
+	python scripts/results_table.py build/signoff/modulator/spec/values.csv \
+	    --config signoff/modulator.limits.toml signoff/modulator.toml \
+	    --run "$(RESULTS_RUN)" --out doc/results.rst

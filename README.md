@@ -18,17 +18,17 @@ CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CIX CIS, CH
 
 The figures below are the worst of tt, ss and ff unless a corner is named. Each names its run and says where ota1 and int1_sc came from: "merged" is the capacitance-only extraction of the drawn cells with parallel fingers merged, which every bench of signoff/modulator.toml takes, and "extracted" the finger-by-finger extraction that signoff/core.toml takes. The other blocks are always schematics. "The CI run" is the run of .ci/run on a clean clone of commit 5ae8f50 with an empty HOME (2026-12-24, 8 cores, 3189 s): SIGNOFF PASS for signoff/core.toml, and SIGNOFF OPEN for signoff/modulator.toml, where only signoff/pending rows failed. The commits after 5ae8f50 change documents and signoff/pending, and drop an unused step-limit variable from benches/int1_gain.sp (a `signoff sim` of int1_gain at tt afterwards gave the CI run's figures, 0.2141% and -0.000671); they were not run through CI again.
 
-The headline rows come from the calibrated model, which takes its parameters from block decks run at the same corner inside its own bench (ota1 and int1_sc merged, the rest schematic), and from the decimator's benches. They are given in the following table, from `signoff sim` of each bench on the tree that went into the CI run below; that run's own figures are in its log.
+The headline rows come from the calibrated model, which takes its parameters from block decks run at the same corner inside its own bench (ota1 and int1_sc merged, the rest schematic), and from the decimator's benches. They are given in the following table, from the CI run of commit 1a7d626 described in section 6 (`signoff run`, SIGNOFF OPEN with only pending items failing).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| sndr_quiet (stretch 81 dB) | at least 78 dB | 82.67 | 84.04 | 81.44 | model, sndr_model, -6 dBFS, noise from .noise (estimate) |
+| sndr_quiet (stretch 81 dB, met) | at least 78 dB | 82.67 | 84.04 | 81.44 | model, sndr_model, -6 dBFS, noise from .noise (estimate) |
 | sndr_fast | at least 70 dB | 72.43 | 72.96 | 71.83 | model, sndr_model |
-| dc_level_quiet / dc_level_fast (2 of the 20 samples) | at most 2% FS | 0.024 / 0.054 | 0.024 / 0.062 | 0.024 / 0.055 | model, dc_model, untrimmed, 0 and ±50% |
-| agreement_fast | at most 1% FS | 0.006 | | | model 299.51 mV against transistors 299.59 mV, agree_fast |
+| dc_level_quiet / dc_level_fast, worst of 20 samples | at most 2% FS | 0.024 / 0.058 | 0.024 / 0.062 | 0.024 / 0.059 | model, dc_model, untrimmed, 0 and ±50% |
+| agreement_quiet / agreement_fast | at most 1% FS | 0.029 / 0.015 | 0.004 / 0.010 | 0.019 / 0.011 | model against the transistors at +50%, agree_quiet and agree_fast |
 | decim_bench, decim_reset | 0 | 0 failures, 0 unknowns | | | RTL, Verilator bench on the model and Icarus reset test |
 | decim_setup / decim_hold | at least 0 ns | 152.78 / 0.103 | | | routed decimator, worst of slow and fast with 5% derate |
-| decim_route | 0 violations | 11, not met | | | 0 detailed-route; 11 whole-chip density and fill rules of the kit's KLayout deck, pending |
+| decim_route | 0 violations | 11, not met | | | 0 detailed-route; 11 whole-chip density and fill rules of the kit's KLayout deck, pending (design notes, section 2.6) |
 
 The block rows are given in the following table.
 
@@ -144,7 +144,7 @@ On a fresh machine the main job and the tests are run as follows. Each command b
 
 `make modulator` draws and extracts the core, runs agree_MODE at CORNER, and prints the DC level of the whole modulator at +50% input beside the model's; it passes when its row, modulator_fast or modulator_quiet, is met. `make profile CORNER=ff` runs the block decks of the model at that corner and writes build/params/ff.tcl, and `make sndr CORNER=ss MODE=quiet` runs the model from that file at -6 dBFS and prints its in-band SNDR, whose noise is the .noise estimate. `make decim` runs the decimator's Icarus reset test and Verilator bench (scripts/decim.tcl) and then the kit's stock OpenROAD flow on it (scripts/decim_flow.tcl, flow/sinc3/). `make core` draws the first integrator and signs it off. .ci/run installs the Debian packages, runs `make test` and then `signoff run` on signoff/core.toml and signoff/modulator.toml, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`. Outside CI, `make crossings` runs each block's shortest bench at the crossed corners, and `make regress` reruns the transients that once stopped on a time step too small.
 
-The CPU time of each bench is given in the following table. It comes from the CI run: scripts/cpu_watch.sh read the CPU time of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed, as some mismatch samples were). The runs of signoff/modulator.toml take ota1 and int1_sc from the merged extraction, and those of signoff/core.toml from the finger-by-finger extraction.
+The CPU time of each bench is given in the following table. It comes from the CI run of commit 5ae8f50: scripts/cpu_watch.sh read the CPU time of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed, as some mismatch samples were). The runs of signoff/modulator.toml take ota1 and int1_sc from the merged extraction, and those of signoff/core.toml from the finger-by-finger extraction.
 
 | Configuration / bench | Runs | CPU-min, all runs | CPU-min, longest run |
 |---|---|---|---|
@@ -164,7 +164,7 @@ The CPU time of each bench is given in the following table. It comes from the CI
 
 The ngspice runs add up to 367 CPU-minutes, 349 of them in the eight benches that simulate the whole modulator or int1 with clkgen. A whole-modulator clock costs 5.70 CPU-s in the fast mode and 6.58 in the quiet mode at tt with ngspice alone, at reltol 1e-4 and with the merged core (48-clock runs at 0%, design notes, section 1.31), against 11.4 and 11.8 with the clock generator before it. In the CI run the longest agree runs cost 5.4 (fast) and 6.9 (quiet, 2 ns step limit since design notes, section 1.33) CPU-s a clock over their 217 clocks. At reltol 1e-3 a clock would cost 3.66 and 3.78 CPU-s, and the DC levels agree with those at 1e-4 within 0.02% FS, but a 216-clock quiet run at ff stopped on a time step too small at both step limits (design notes, section 1.32), so every deck keeps 1e-4. The 2 CPU-s a clock that was aimed at is not met; 5.70 and 6.58 CPU-s (the quiet figure with the earlier 4 ns step limit) are the best figures at 1e-4.
 
-The CI run (commit 5ae8f50, clean clone, empty HOME, 8 cores) took 3189 s (53.2 min) of wall time, 3119 s of it in the spec section of signoff/modulator.toml on 7 cores, while signoff/core.toml passed on the eighth in 172 s of spec. The 30-minute aim is not met, and 53.2 minutes is the best figure of a CI run that passed (the CI run of commit 7318751 took 44 minutes but failed: a quiet run with a 4 ns step limit stopped, and startup missed at ff). The analysis is as follows. The specification's DC reading needs 217 clocks a DC run, and CI holds about 3,300 clocks of the whole circuit or of int1 with clkgen (six agree runs and four modulator_tt runs of 217 clocks, int1_gain, mode_switch, startup, power and int1_settle). At 5.4 to 7.3 CPU-s a clock, those benches take 349 CPU-minutes, which 7 cores cannot run in less than 50 minutes. 30 minutes on 7 cores leaves about 200 CPU-minutes, or at most about 3.6 CPU-s a clock: only reltol 1e-3 (3.7 to 3.8) comes near, and it stops. The whole run stays well inside 90 minutes. signoff/pending lists the clock cost and the CI time as ci-time.
+The CI run of commit 1a7d626, which added the model, dc_model, the decimator and its flow and two faults, took 84 min of wall time on a clean clone with an empty HOME (8 cores): SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/modulator.toml, where only decim_route and gain_error_pct failed and the MODE-swap fault was not caught, all three in signoff/pending. The CPU table above is that of the earlier run, since the watcher does not tell the decks of the new command benches apart. The CI run of commit 5ae8f50 (clean clone, empty HOME, 8 cores) took 3189 s (53.2 min) of wall time, 3119 s of it in the spec section of signoff/modulator.toml on 7 cores, while signoff/core.toml passed on the eighth in 172 s of spec. The 30-minute aim is not met, and 53.2 minutes is the best figure of a CI run that passed (the CI run of commit 7318751 took 44 minutes but failed: a quiet run with a 4 ns step limit stopped, and startup missed at ff). The analysis is as follows. The specification's DC reading needs 217 clocks a DC run, and CI holds about 3,300 clocks of the whole circuit or of int1 with clkgen (six agree runs and four modulator_tt runs of 217 clocks, int1_gain, mode_switch, startup, power and int1_settle). At 5.4 to 7.3 CPU-s a clock, those benches take 349 CPU-minutes, which 7 cores cannot run in less than 50 minutes. 30 minutes on 7 cores leaves about 200 CPU-minutes, or at most about 3.6 CPU-s a clock: only reltol 1e-3 (3.7 to 3.8) comes near, and it stops. The whole run stays well inside 90 minutes. signoff/pending lists the clock cost and the CI time as ci-time.
 
 ## 7 Open items
 
