@@ -27,9 +27,6 @@ namespace eval profile {
     dict set decks agree_fast  {level_fast_p50_mv error_pct}
     dict set decks agree_quiet {level_quiet_p50_mv error_pct}
 
-    # Measures that a deck expects to fail now and then
-    variable may_fail {}
-
     # Commands run on a deck's folder after it
     variable post {
         noise       {python3 -m measure.noise --run}
@@ -75,12 +72,12 @@ proc profile::run {folder {names {}}} {
     variable decks
     variable block_decks
     variable post
-    variable may_fail
 
     if {![llength $names]} {
         set names $block_decks
     }
 
+    set ::profile::errors {}
     set pipes {}
     foreach name $names {
         set where $folder/$name
@@ -109,18 +106,9 @@ proc profile::run {folder {names {}}} {
             lappend ::profile::failed "$name: [dict get $::profile::errors $pipe]"
         }
 
-        set allowed [expr {[dict exists $may_fail $name] ? [dict get $may_fail $name] : {}}]
         foreach line [split $text \n] {
             if {[regexp -nocase {^\s*error} $line]} {
-                set excused 0
-                foreach measure $allowed {
-                    if {[regexp -nocase "measure\\s+'?$measure'?\\s+failed|meas.*\\m$measure\\M" $line]} {
-                        set excused 1
-                    }
-                }
-                if {!$excused} {
-                    lappend ::profile::failed "$name: $line"
-                }
+                lappend ::profile::failed "$name: $line"
             }
         }
 
@@ -156,7 +144,6 @@ proc profile::collect {pipe} {
     }
     incr ::profile::open -1
 }
-set ::profile::errors {}
 
 # ==============================================================================
 # Parameters
