@@ -132,6 +132,13 @@ let cr_ci_error_pct = max(error_p, error_n)
 let cs_match_pct = abs($cs_p/$cs_n - 1)*100
 let ci_match_pct = abs($ci_p/$ci_n - 1)*100
 
+* Resonator sides against the four drawn units, and against each other
+let cr_drawn = 4*crunit*1e15
+let error_p = abs($cr_p/cr_drawn - 1)*100
+let error_n = abs($cr_n/cr_drawn - 1)*100
+let cr_error_pct = max(error_p, error_n)
+let cr_match_pct = abs($cr_p/$cr_n - 1)*100
+
 echo "cs_p_ff = $cs_p"
 echo "cs_n_ff = $cs_n"
 echo "ci_p_ff = $ci_p"
@@ -142,5 +149,8 @@ echo "cs_ci_error_pct = $&cs_ci_error_pct"
 echo "cr_ci_error_pct = $&cr_ci_error_pct"
 echo "cs_match_pct = $&cs_match_pct"
 echo "ci_match_pct = $&ci_match_pct"
+echo "cr_drawn_ff = $&cr_drawn"
+echo "cr_error_pct = $&cr_error_pct"
+echo "cr_match_pct = $&cr_match_pct"
 .endc
 .end

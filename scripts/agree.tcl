@@ -11,10 +11,6 @@ set folder $env(SIGNOFF_DIR)
 set model  $root/build/model/Vmodel_tb
 set span   1.2
 
-# A DC run is the reset's release, 32 dropped decisions, the 160 of the
-# window and one to stop on, as in the transistors' record after its reset.
-set clocks 193
-
 if {$mode ni {quiet fast}} {
     puts stderr "agree: mode must be quiet or fast, not '$mode'"
     exit 1
@@ -39,16 +35,8 @@ profile::write_params $figures $params
 # Model
 # ==============================================================================
 
-if {[catch {
-    exec -ignorestderr $model +verilator+quiet +params=$params +mode=$mode +dc=0.3 \
-        +clocks=$clocks +out=$folder/model.bits
-    exec python3 -m measure.dclevel --bits $folder/model.bits
-} report]} {
-    puts stderr "agree: $report"
-    exit 1
-}
-if {![regexp {level_mv = (\S+)} $report -> model_mv]} {
-    puts stderr "agree: no model level in '$report'"
+if {[catch {profile::model_level $params $mode 0.3 $folder/model.bits} model_mv]} {
+    puts stderr "agree: $model_mv"
     exit 1
 }
 

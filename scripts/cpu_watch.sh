@@ -13,32 +13,42 @@ set -eu
 
 case "${1:-}" in
 watch)
+    # Command benches start their decks by a relative name, so each line
+    # carries the run's working folder after its CPU time.
     while :; do
-        ps -C ngspice -o pid=,times=,args= >> "$2" || true
+        ps -C ngspice -o pid=,times=,args= | while read -r pid times args; do
+            folder=$(readlink "/proc/$pid/cwd" 2>/dev/null || echo "?")
+            echo "$pid $times $folder $args"
+        done >> "$2" || true
         sleep 5
     done ;;
 sum)
     # Each run has its own deck, .../CONFIG/spec/BENCH/CORNER/DECK.sp, or
     # .../CONFIG/faults/FAULT/run/spec/BENCH/CORNER/DECK.sp for a planted
-    # fault, which names its configuration, fault and bench.
+    # fault; a command bench's own decks sit one folder further down, in
+    # .../CORNER/DECK/DECK.sp, and count as BENCH:DECK.
     # A run that has ended but not been reaped shows as [ngspice] with no
     # deck; its CPU time was read while it ran.
-    awk '$3 == "[ngspice]" { next }
+    awk '$4 == "[ngspice]" { next }
          { deck = ""
-           for (i = 3; i <= NF; i++) if ($i ~ /\/spec\/.*\.sp$/) deck = $i
-           if (deck == "") { print "cpu_watch: no deck in: " $0 > "/dev/stderr"; bad = 1; next }
-           cpu[deck] = $2 }
+           for (i = 4; i <= NF; i++) if ($i ~ /\.sp$/) deck = $i
+           if (deck !~ /^\//) deck = $3 "/" deck
+           if (deck !~ /\/spec\//) { print "cpu_watch: no deck in: " $0 > "/dev/stderr"; bad = 1; next }
+           cpu[$1 " " deck] = $2 }
          END {
            if (NR == 0) { print "cpu_watch: no ngspice run was seen" > "/dev/stderr"; exit 1 }
-           for (d in cpu) {
-             n = split(d, part, "/")
-             bench = part[n - 4] "/" part[n - 2]
-             if (part[n - 6] == "faults") bench = part[n - 7] "/" part[n - 5] "/" part[n - 2]
-             total[bench] += cpu[d]; runs[bench]++
-             if (cpu[d] > most[bench]) most[bench] = cpu[d]
+           for (key in cpu) {
+             split(key, run, " ")
+             n = split(run[2], part, "/")
+             for (i = n; i > 0; i--) if (part[i] == "spec") break
+             bench = part[i - 1] "/" part[i + 1]
+             if (part[i - 3] == "faults") bench = part[i - 4] "/" part[i - 2] "/" part[i + 1]
+             if (n > i + 3) bench = bench ":" part[i + 3]
+             total[bench] += cpu[key]; runs[bench]++
+             if (cpu[key] > most[bench]) most[bench] = cpu[key]
            }
            for (b in total)
-             printf "%-30s %3d runs  %7.1f CPU-min  longest %5.1f CPU-min\n",
+             printf "%-40s %3d runs  %7.1f CPU-min  longest %5.1f CPU-min\n",
                     b, runs[b], total[b] / 60, most[b] / 60 | "sort -k4 -n -r"
            exit bad
          }' "$2" ;;

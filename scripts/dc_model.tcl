@@ -9,7 +9,6 @@ source $root/scripts/profile.tcl
 set folder $env(SIGNOFF_DIR)
 set model  $root/build/model/Vmodel_tb
 set span   1.2
-set clocks 193
 set levels {0 0.3 -0.3}
 
 # The comparator's offset is shaped by the loop. Its sample comes from a
@@ -62,12 +61,9 @@ foreach mode {quiet fast} {
     foreach level $levels {
         foreach comparator $comparator_offsets {
             set bits $folder/model_${mode}.bits
-            if {[catch {
-                exec -ignorestderr $model +verilator+quiet +params=$params +mode=$mode \
-                    +dc=$level +comparator_offset=$comparator +clocks=$clocks +out=$bits
-                exec python3 -m measure.dclevel --bits $bits
-            } report] || ![regexp {level_mv = (\S+)} $report -> level_mv]} {
-                puts stderr "dc_model: $mode at $level V: $report"
+            if {[catch {profile::model_level $params $mode $level $bits \
+                    +comparator_offset=$comparator} level_mv]} {
+                puts stderr "dc_model: $mode at $level V: $level_mv"
                 exit 1
             }
             set worst [expr {max($worst, abs($level_mv * 1e-3 - $level) / $span * 100)}]

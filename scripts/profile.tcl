@@ -229,3 +229,46 @@ proc profile::write_params {figures path} {
     }
     close $file
 }
+
+# ==============================================================================
+# Model DC level
+# ==============================================================================
+
+# A DC run is the reset's release, 32 dropped decisions, the 160 of the
+# window and one to stop on, as in the transistors' record after its reset.
+# Returns the level in mV that measure.dclevel reads from the bits.
+proc profile::model_level {params mode level bits args} {
+    variable root
+    exec -ignorestderr $root/build/model/Vmodel_tb +verilator+quiet \
+        +params=$params +mode=$mode +dc=$level +clocks=193 +out=$bits {*}$args
+    set report [exec python3 -m measure.dclevel --bits $bits]
+    if {![regexp {level_mv = (\S+)} $report -> level_mv]} {
+        error "no model level in '$report'"
+    }
+    return $level_mv
+}
+
+# ==============================================================================
+# Model SNDR
+# ==============================================================================
+
+# In-band SNDR of a sine on bin over the averaged spectra of the seeds
+proc profile::model_sndr {folder name mode fs osr bin clocks amplitude seeds args} {
+    variable root
+    set fin  [expr {$bin * $fs / $clocks}]
+    set band [expr {$fs / (2.0 * $osr)}]
+    set files {}
+    foreach seed $seeds {
+        set bits [file join $folder ${name}_$seed.bits]
+        exec -ignorestderr $root/build/model/Vmodel_tb +verilator+quiet +mode=$mode \
+            +clocks=$clocks +amplitude=$amplitude +frequency=$fin +seed=$seed +out=$bits {*}$args
+        lappend files $bits
+    }
+    set report [exec -ignorestderr python3 -m measure.bitstream {*}$files \
+        --fs $fs --band $band --fin $fin]
+    file delete {*}$files
+    if {![regexp {sndr_db = (\S+)} $report -> figure]} {
+        error "no SNDR for $name in '$report'"
+    }
+    return $figure
+}

@@ -61,24 +61,9 @@ if {$params eq ""} {
 # The spectra of four seeds are averaged, because one run scatters by about
 # 0.6 dB from seed to seed.
 proc sndr {name mode fs osr bin seeds dbfs args} {
-    global model folder clocks
-
-    set fin       [expr {$bin * $fs / $clocks}]
-    set band      [expr {$fs / (2.0 * $osr)}]
+    global folder clocks
     set amplitude [expr {0.6 * pow(10.0, $dbfs / 20.0)}]
-    set files {}
-    foreach seed $seeds {
-        set bits $folder/${name}_$seed.bits
-        exec -ignorestderr $model +verilator+quiet +mode=$mode +clocks=$clocks \
-            +amplitude=$amplitude +frequency=$fin +seed=$seed +out=$bits {*}$args
-        lappend files $bits
-    }
-    set report [exec python3 -m measure.bitstream {*}$files --fs $fs --band $band --fin $fin]
-    if {![regexp {sndr_db = (\S+)} $report -> figure]} {
-        error "sndr_model: no SNDR for $name"
-    }
-    file delete {*}$files
-    return $figure
+    return [profile::model_sndr $folder $name $mode $fs $osr $bin $clocks $amplitude $seeds {*}$args]
 }
 
 # Peak states of one run at -3 dBFS with a comparator offset, with the

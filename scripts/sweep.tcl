@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source $root/scripts/profile.tcl
 
 set model   build/model/Vmodel_tb
 set work    build/sweep
@@ -38,26 +39,8 @@ if {![file executable $model]} {
 # One estimate varies by about 0.6 dB from seed to seed, more than the 0.5 dB
 # allowed, so every point averages the spectra of the same seeds.
 proc sndr_of {name mode fs osr bin length seeds args} {
-    global model work amplitude
-
-    set fin  [expr {$bin * $fs / $length}]
-    set band [expr {$fs / (2.0 * $osr)}]
-
-    set files {}
-    foreach seed $seeds {
-        set bits [file join $work ${name}_$seed.bits]
-        exec -ignorestderr $model +verilator+quiet +mode=$mode +clocks=$length \
-            +amplitude=$amplitude +frequency=$fin +seed=$seed +out=$bits {*}$args
-        lappend files $bits
-    }
-
-    set report [exec -ignorestderr python3 -m measure.bitstream {*}$files \
-        --fs $fs --band $band --fin $fin]
-    file delete {*}$files
-    if {![regexp {sndr_db = (\S+)} $report -> figure]} {
-        error "sweep: no SNDR for $name"
-    }
-    return $figure
+    global work amplitude
+    return [profile::model_sndr $work $name $mode $fs $osr $bin $length $amplitude $seeds {*}$args]
 }
 
 # ==============================================================================
