@@ -978,6 +978,72 @@ because the command benches start their block decks beside the long
 transients, so more ngspice runs than cores were running at times. The
 30-minute aim is further off (signoff/pending, ci-time).
 
+1.41 Placed signal nets in the drawn core
+----------------------------------------
+
+The drawn core of section 1.20 gave every net a Metal5 track in a channel
+below its row, joined from row to row by Metal4 spines, and its long
+signal wires showed in the extraction: the resonator units read 23.2 (P)
+and 26.8 fF (N) a side at tt against 10.81 fF drawn (int1_caps), and
+quiet settling 193.8 ns against 104 ns on the schematic.
+
+In int1_sc each resonator unit now stands in a slice of its own, 11.6 um
+wide, with its four transmission gates in the order X, C, T, S, the NMOS
+below and the PMOS above, and the painted MIM between the two rows over
+X and C. RTk and RBk stay inside the slice on Metal2 and Metal3, and the
+clocks, VCM, VCMI and the summing nodes run on straight Metal3 tracks
+placed by coordinates above and below the rows. Every other slice is
+mirrored, so that no bottom plate sits beside a summing-node wire. The Cs
+and Ci switches, the summing nodes and the choppers still run on channel
+tracks.
+
+In ota1 the input pair stands in the middle in a well of its own, common
+centroid as before, with the tails in a column above it. Each half
+stacks its current sources and PMOS cascodes, then its NMOS cascode and
+fold devices, under one axis, the N half on the left and the P half
+mirrored on the right. Each net of a column is one straight Metal4 line
+over its devices, and the fold nodes cross to the fold lines on one short
+Metal5 piece each. The boosters, CMFB switches and capacitors stay on the
+row procedures. The signal nets lost capacitance (FOLDN 78.9 to 60.3 fF,
+FOLDP 73.2 to 61.0 fF, OUTN 83.3 to 73.8 fF, TAIL 72.6 to 63.9 fF),
+while the bias lines gained it (VBP 81 to 115 fF), and ota1 shrank from
+17,545 to 14,605 um2. Both scripts grew instead of shrinking (core.tcl by
+214 lines, int1_sc.tcl by 76), because the channel procedures still serve
+the rest of each cell.
+
+signoff run of signoff/core.toml on both cells (extraction): DRC and LVS
+pass, the ota1 rows hold with the same gain and 0.6 to 0.7 degrees more
+phase margin, int1_cs_ci_ratio reads 0.106% at worst, and the resonator
+sides read 11.86, 12.86 and 10.87 fF at tt, ss and ff, within 0.014% of
+each other (section 2.8). The layout fault still fails LVS.
+
+The failures met on the way were as follows.
+
+* Seven isolated via pads of ota1 broke the Metal4 minimum area (M4.d),
+  because no channel column ran down from them any more. Each got a
+  0.2 by 0.75 um Metal4 pad.
+* The unused gate contact of the 0.5 um switches broke the Metal1
+  minimum area (M1.d) in 32 places. Both gate contacts are padded.
+* Spines of the Cs and Ci nets crossed bottom plates (TOPN over an N unit,
+  0.25 fF), and P and N differed by 1.8%. The spines keep out of the
+  slices and pass between the halves or outside the bank.
+* The top-plate via pad sat 0.3 um from the bottom plate and added 0.22 fF
+  a unit. It moved 2.8 um away and shrank to 0.82 um.
+
+Quiet settling hardly moved: 192.5 ns with the new int1_sc and the old
+ota1, and 194.2 ns with the new ota1 and the old int1_sc (int1_settle at
+tt, merged extraction, ``signoff sim``; fast 70.7 and 67.9 ns). With
+int1_sc from its schematic the extracted ota1 settles in 103.1 ns (new)
+and 104.6 ns (old), and with every coupling between signal nets of the
+extracted int1_sc moved to ground, the total capacitance of each net kept,
+in 111.7 ns (scratch netlists). Moving one group alone (outputs and
+chopper outputs, summing nodes with the Cs top plates and OTA inputs,
+VCMI, or the clocks) left it at 192.4 to 192.7 ns. The couplings that set
+the quiet settling are therefore those of the nets still on channel
+tracks in int1_sc, such as OUTP to OUTN (56 fF) and SUMP to SUMN (20 fF)
+on adjacent tracks, and signoff/pending lists the item as
+int1-coupling-settle.
+
 2 Attempts at missed limits
 ===========================
 
@@ -1148,6 +1214,12 @@ standard error, on an edited extraction, with ss and ff not run; it was
 not drawn into the core, which is to be redrawn with its signal nets
 short. signoff/pending lists the row with its figure.
 
+With the resonator units in slices of their own (section 1.41), int1_gain
+reads 0.161%, 0.149% and 0.144% at tt, ss and ff, and leak_error -0.00076,
+-0.00090 and -0.00063 (``signoff sim``, merged extraction), so the row is
+met. g falls to 0.0024 in the fast mode at tt, against 0.0039 before and
+0.002 in the design.
+
 2.6 Density rules of the routed decimator (decim_flow.violations)
 -----------------------------------------------------------------
 
@@ -1174,3 +1246,75 @@ as follows (decim_flow at tt).
 Activ and GatPoly fill need either the filler to run outside KLayout's
 GUI or the block to sit inside a chip whose fill covers it. The row stays
 in signoff/pending with 11 as its best figure.
+
+2.7 Wall time of the CI run (ci-time)
+-------------------------------------
+
+The CI run of commit 1a7d626 took 84 minutes, 78 of them in the spec
+section of signoff/modulator.toml. Its ngspice runs took 523 CPU-minutes
+there (scripts/cpu_watch.sh, counted by process), 468 of them in the
+benches that simulate the whole modulator or int1 with clkgen:
+modulator_tt 126, agree_quiet 98, agree_fast 78, int1_gain 64,
+mode_switch 41, int1_settle 24, startup 23 and power 13. signoff starts
+the benches in the order of their rows, so modulator_tt started 32
+minutes and int1_gain 47 to 53 minutes into the section, and the two
+ended it.
+
+The attempts are as follows.
+
+1. The clock generator with fewer switching nodes (section 1.31): a fast
+   clock at tt fell from 11.4 to 5.7 CPU-s with ngspice alone. Kept.
+2. reltol 1e-3 (section 1.32): 3.7 CPU-s a clock, but a 216-clock quiet
+   run at ff stopped at both step limits. Not kept.
+3. A 4 ns step limit in the quiet mode (section 1.33): a quiet run at
+   -50% stopped in CI. The 2 ns limit is kept.
+4. The KLU solver and voltage-based truncation (``.option klu`` and
+   ``newtrunc``), on 48-clock runs at 0% at tt (merged extraction, six
+   runs side by side, rusage): KLU took 5.1% (fast) and 8.3% (quiet) less
+   analysis time, because it halves the factor time while device
+   evaluation stays at 86% of a run, and the bitstream parted from the
+   reference after its first decisions. newtrunc changed nothing (108,750
+   iterations either way). KLU is not taken, because the kit's own
+   ngspice set-up marks it as not working for every simulation, and its
+   gain is below what one stop would cost.
+5. The modulator's sign-off on all eight cores, with the core's on one
+   beside it for its 14 minutes, and the rows of int1_gain and
+   mode_switch first among the project rows, so that they start early.
+
+Eight 48-clock fast runs side by side cost 6.9 to 7.3 CPU-s a clock,
+against 6.4 for six side by side and 5.7 for a run alone, and a clock
+after the reset costs more than one during it (the modulator_tt runs of
+the CI run took 9.5 CPU-s a clock). The locked rows hold about 3,300
+clocks of the whole circuit or of int1 with clkgen, which take 450 to 520
+CPU-minutes on a loaded machine, so the spec section cannot end in less
+than 55 to 65 minutes on eight cores. A 30-minute run would need about
+3 CPU-s a clock under full load, which no tolerance that keeps the runs
+going gives. The aim is out of reach on this machine, and ci-time stays
+in signoff/pending with its best figure.
+
+2.8 Resonator units against their drawn value (int1_caps.cr_error_pct)
+----------------------------------------------------------------------
+
+The drawn value of a side is four units of 1.29 by 1.29 um at the kit's
+MIM area and perimeter terms at the corner: 10.81 fF at tt, 11.81 at ss
+and 9.81 at ff. The attempts are as follows (int1_caps, extraction, tt
+unless stated).
+
+1. Units in a row of their own and their switches in the switch rows,
+   joined through channel tracks and spines (section 1.20): 23.18 and
+   26.77 fF, 114 and 148% over, P and N 13.4% apart.
+2. Each unit in a slice with its four switches, with the top-plate via pad
+   0.3 um from the bottom plate: 12.75 fF, 18% over.
+3. The pad 2.8 um away and 0.82 um wide: 11.86 fF a side at tt (9.75%
+   over), 12.86 at ss (8.91%) and 10.87 at ff (10.77%), P and N within
+   0.014% (signoff run of signoff/core.toml).
+
+A unit in its slice extracts about 0.26 fF above its kit value, 0.20 fF of
+it with nothing around it, because its TopMetal1 plate must be at least
+1.64 um wide (TM1.a) over a Metal5 plate that encloses the 1.29 um MIM by
+0.6 um (MIM.c). The wiring between the units and their switches adds
+about 0.03 fF a side. The excess of 1.05 fF a side is the same at
+every corner, and at ff, where the MIM is thinnest, it is 10.8% of the
+drawn value. Only larger units, or fewer units of the same total, would
+bring it under 10%, which is a change of the schematic. The row stays in signoff/pending with 10.77% at ff as its best
+figure.

@@ -357,10 +357,17 @@ listed in the following table, serious ones first.
      - The drawn core routes every net through channels, and the extracted
        resonator units are 23 to 27 fF a side against 10.8 fF.
      - serious
-     - Open: the core is to be redrawn with its signal nets placed short.
-     - Open. On the merged extraction int1_gain fits g = 0.0039 (fast)
-       and 0.00083 (quiet) at tt against 0.002 and 0.0005 (the CI run of
-       commit 5ae8f50); signoff/pending lists int1-resonator-wiring.
+     - Partly done: each resonator unit stands in a slice with its four
+       switches, and ota1's pair, folds, cascodes and outputs are placed in
+       columns (design notes, section 1.41). The Cs and Ci switches, the
+       summing nodes and the choppers of int1_sc still run on channel
+       tracks.
+     - Rows int1_resonator and int1_resonator_match in signoff/core.toml
+       (int1_caps, extraction): P and N within 0.014% at every corner, met;
+       the sides 9.75%, 8.91% and 10.77% over their drawn value at tt, ss
+       and ff against 10%, pending after three recorded attempts (design
+       notes, section 2.8). Quiet settling stays near 192 ns against 104 ns
+       on the schematic; signoff/pending lists int1-coupling-settle.
    * - E6
      - ota1 gain at ff, 85 C, 1.08 V is 51.4 dB in the fast mode against 55.
      - minor

@@ -506,9 +506,161 @@ proc write_cell {name} {
 # ota1
 # ==============================================================================
 
+# The signal core is placed, not routed. Its devices stand in columns, and
+# every net of a column is one Metal4 line straight over the devices, with a
+# via wherever it crosses a strap or gate row of its own. The N half stands
+# left of the input pair and the P half mirrors it on the right.
+
+proc straps {name} {
+    global dev
+    set nf [dict get $dev($name) nf]
+    set w  [dict get $dev($name) w]
+    lassign [centre $name] cx cy
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2} {lappend sources $k} else {lappend drains $k}
+    }
+    strap $name [expr {$cy + $w / 4.0}] $drains
+    strap $name [expr {$cy - $w / 4.0}] $sources
+}
+
+# Spots where a line of net lands on the device, as {kind y low high}, with
+# low and high counted from axis
+proc landings {name net axis} {
+    global dev
+    lassign [dict get $dev($name) nets] drain gate source
+    set nf [dict get $dev($name) nf]
+    set w  [dict get $dev($name) w]
+    lassign [centre $name] cx cy
+    set spots {}
+    if {$drain eq $net} {
+        lappend spots [list strap [expr {$cy + $w / 4.0}] [expr {[strip $name 0] - 0.05 - $axis}] \
+            [expr {[strip $name [expr {$nf - $nf % 2}]] + 0.05 - $axis}]]
+    }
+    if {$source eq $net} {
+        lappend spots [list strap [expr {$cy - $w / 4.0}] [expr {[strip $name 1] - 0.05 - $axis}] \
+            [expr {[strip $name [expr {$nf - 1 + $nf % 2}]] + 0.05 - $axis}]]
+    }
+    if {$gate eq $net} {
+        lappend spots [list gate [gate_row $name -1] [expr {[finger $name 0] - $axis}] \
+            [expr {[finger $name [expr {$nf - 1}]] - $axis}]]
+    }
+    return $spots
+}
+
+# Each side is {axis sign names partners}: the right side runs mirrored
+# (sign -1) and takes the partner of each net. Each net is {net leaves
+# offset}; a net that leaves becomes a riser of the channel below, and one
+# without an offset takes the free place nearest the middle of its spots.
+proc lines {sides nets {taken {}}} {
+    global line riser_pitch
+    set ranked {}
+    foreach entry $nets {
+        lassign $entry net leaves offset
+        set low -1e9
+        set high 1e9
+        foreach side $sides {
+            lassign $side axis sign names partners
+            set own [expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}]
+            foreach name $names {
+                foreach spot [landings $name $own $axis] {
+                    lassign $spot kind y lo hi
+                    if {$sign < 0} {lassign [list [expr {-$hi}] [expr {-$lo}]] lo hi}
+                    set low  [expr {max($low, $lo)}]
+                    set high [expr {min($high, $hi)}]
+                }
+            }
+        }
+        if {$low > $high} {error "$net has no place common to its devices"}
+        if {$offset ne ""} {lappend taken $offset}
+        lappend ranked [list $net $leaves $offset $low $high [expr {$high - $low}]]
+    }
+
+    foreach entry [lsort -real -index 5 $ranked] {
+        lassign $entry net leaves offset low high
+        if {$offset eq ""} {
+            set middle [grid [expr {($low + $high) / 2.0}]]
+            for {set step 0} {$step < 2000} {incr step} {
+                set d [grid [expr {$middle + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.05}]]
+                if {$d < $low || $d > $high} continue
+                set free 1
+                foreach used $taken {
+                    if {abs($d - $used) < $riser_pitch - 0.001} {set free 0; break}
+                }
+                if {$free} {set offset $d; break}
+            }
+            if {$offset eq ""} {error "no place for the line of $net"}
+            lappend taken $offset
+        }
+
+        foreach side $sides {
+            lassign $side axis sign names partners
+            set own [expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}]
+            set x [expr {$axis + $sign * $offset}]
+            set ys {}
+            foreach name $names {
+                foreach spot [landings $name $own $axis] {
+                    lassign $spot kind y
+                    if {$kind eq "gate"} {stack $x $y 2 1 h} else {via 3 $x $y}
+                    lappend ys $y
+                }
+            }
+            set bottom [tcl::mathfunc::min {*}$ys]
+            rect metal4 [expr {$x - 0.1}] [expr {$bottom - 0.15}] [expr {$x + 0.1}] \
+                [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+            lappend line($own) $x
+            if {$leaves} {lappend ::risers [list $own $x $bottom]}
+        }
+    }
+}
+
+# Via4 with a Metal4 pad of the minimum area
+proc pad {x y} {
+    via 4 $x $y
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.375}] [expr {$x + 0.1}] [expr {$y + 0.375}]
+}
+
+# Metal5 across from one Metal4 line to another
+proc span {x1 y x2} {
+    pad $x1 $y
+    pad $x2 $y
+    rect metal5 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+}
+
+# Devices one below the other, centred on axis, from top down
+proc column {names axis top} {
+    global device_gap
+    set y $top
+    foreach name $names {
+        lassign [footprint $name] x1 y1 x2 y2
+        place $name [expr {$axis - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1)}]
+        set y [expr {$y - ($y2 - $y1) - $device_gap}]
+    }
+    return [expr {$y + $device_gap}]
+}
+
+# Tap ring around the footprints; returns the ring's riser, taken out of the
+# channel's list
+proc enclose {tap net names} {
+    global ring_gap ring_width
+    set boxes [lmap name $names {footprint $name}]
+    set x1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
+    set y1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
+    set y2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+    ring $tap $net [expr {$x1 - $ring_gap}] [expr {$y1 - $ring_gap}] \
+        [expr {$x2 + $ring_gap}] [expr {$y2 + $ring_gap}]
+    set riser [lindex $::risers end]
+    set ::risers [lrange $::risers 0 end-1]
+    return [lrange $riser 1 2]
+}
+
 proc ota1 {} {
-    global netorder
+    global netorder line ring_gap ring_width group_gap
     new_cell ota1
+    array unset line
+    set ::risers {}
 
     set ports {INP INN OUTP OUTN VCM VBP VBPC VBNC VBN MODE MODEB P1 P1B P2 P2B VDDA VSS}
     # Track order, inputs farthest from outputs
@@ -517,32 +669,39 @@ proc ota1 {} {
         CMOUTP CMOUTN CTRL FOLDP FOLDN OUTP OUTN VSS}
 
     # Sizes as in the schematic; nets as drain, gate, source
-    mos  MTAIL0     pmos  36u 1.5u  6 {TAIL VBP VDDA}
-    mos  MTAIL1     pmos 108u 1.5u 18 {TAIL PFAST VDDA}
     pair MINP MINN        80u 0.35u 8 {FOLDN INP TAIL} {FOLDP INN}
-    mos  MSP0       pmos  18u 1.5u  3 {SRCP VBP VDDA}
-    mos  MSN0       pmos  18u 1.5u  3 {SRCN VBP VDDA}
-    mos  MSP1       pmos  54u 1.5u  9 {SRCP PFAST VDDA}
-    mos  MSN1       pmos  54u 1.5u  9 {SRCN PFAST VDDA}
-    mos  MCPP0      pmos  30u 0.5u  3 {OUTP VBPC SRCP}
-    mos  MCPN0      pmos  30u 0.5u  3 {OUTN VBPC SRCN}
-    mos  MCPP1      pmos  90u 0.5u  9 {OUTP PCFAST SRCP}
-    mos  MCPN1      pmos  90u 0.5u  9 {OUTN PCFAST SRCN}
-    mos  MCNP       nmos  80u 1u    8 {OUTP BOOSTP FOLDP}
-    mos  MCNN       nmos  80u 1u    8 {OUTN BOOSTN FOLDN}
-    mos  MFP0       nmos  18u 3u    6 {FOLDP CTRL VSS}
-    mos  MFN0       nmos  18u 3u    6 {FOLDN CTRL VSS}
-    mos  MFP1       nmos  54u 3u   18 {FOLDP NFAST VSS}
-    mos  MFN1       nmos  54u 3u   18 {FOLDN NFAST VSS}
+    mos  MTAIL0     pmos  36u 1.5u  6 {TAIL VBP VDDA}
+    foreach part {A B C} {
+        mos MTAIL1$part pmos 36u 1.5u 6 {TAIL PFAST VDDA}
+    }
+    foreach side {N P} {
+        mos  MS${side}1     pmos  54u 1.5u  9 [list SRC$side PFAST VDDA]
+        mos  MS${side}0     pmos  18u 1.5u  3 [list SRC$side VBP VDDA]
+        mos  MCP${side}1    pmos  90u 0.5u  9 [list OUT$side PCFAST SRC$side]
+        mos  MCP${side}0    pmos  30u 0.5u  3 [list OUT$side VBPC SRC$side]
+        mos  MCN$side       nmos  80u 1u    8 [list OUT$side BOOST$side FOLD$side]
+        mos  MF${side}0     nmos  18u 3u    6 [list FOLD$side CTRL VSS]
+        foreach part {A B C} {
+            mos MF${side}1$part nmos 18u 3u 6 [list FOLD$side NFAST VSS]
+        }
 
-    mos  MLSP       pmos  10u 2u    1 {VSS FOLDP SHIFTP}
-    mos  MLSN       pmos  10u 2u    1 {VSS FOLDN SHIFTN}
-    mos  MLSIP      pmos   2u 5u    1 {SHIFTP VBP VDDA}
-    mos  MLSIN      pmos   2u 5u    1 {SHIFTN VBP VDDA}
-    mos  MAP        nmos 0.5u 6u    1 {BOOSTP SHIFTP VSS}
-    mos  MAN        nmos 0.5u 6u    1 {BOOSTN SHIFTN VSS}
-    mos  MAIP       pmos   8u 5u    1 {BOOSTP VBP VDDA}
-    mos  MAIN       pmos   8u 5u    1 {BOOSTN VBP VDDA}
+        mos  MLS$side       pmos  10u 2u    1 [list VSS FOLD$side SHIFT$side]
+        mos  MLSI$side      pmos   2u 5u    1 [list SHIFT$side VBP VDDA]
+        mos  MA$side        nmos 0.5u 6u    1 [list BOOST$side SHIFT$side VSS]
+        mos  MAI$side       pmos   8u 5u    1 [list BOOST$side VBP VDDA]
+
+        mos  MOUT${side}N   nmos 0.5u 0.13u 1 [list OUT$side P1 CMOUT$side]
+        mos  MOUT${side}P   pmos   1u 0.13u 1 [list OUT$side P1B CMOUT$side]
+        mos  MCTL$side      nmos 0.5u 0.13u 1 [list CTRL P1 CMCTL$side]
+        mos  MVCM${side}N   nmos 0.5u 0.13u 1 [list VCM P2 CMOUT$side]
+        mos  MVCM${side}P   pmos   1u 0.13u 1 [list VCM P2B CMOUT$side]
+        mos  MVBN$side      nmos 0.5u 0.13u 1 [list VBN P2 CMCTL$side]
+        mos  MVBN${side}P   pmos   1u 0.13u 1 [list VBN P2B CMCTL$side]
+
+        # Top plate first
+        cap  CC$side 8.165u 8.165u [list CTRL OUT$side]
+        cap  CS$side 8.165u 8.165u [list CMCTL$side CMOUT$side]
+    }
 
     mos  MPFASTN    nmos 0.5u 0.13u 1 {PFAST MODE VBP}
     mos  MPFASTP    pmos   1u 0.13u 1 {PFAST MODEB VBP}
@@ -553,53 +712,108 @@ proc ota1 {} {
     mos  MNFAST     nmos 0.5u 0.13u 1 {NFAST MODE VBN}
     mos  MNFASTOFF  nmos 0.5u 0.13u 1 {NFAST MODEB VSS}
 
-    mos  MOUTPN     nmos 0.5u 0.13u 1 {OUTP P1 CMOUTP}
-    mos  MOUTPP     pmos   1u 0.13u 1 {OUTP P1B CMOUTP}
-    mos  MCTLP      nmos 0.5u 0.13u 1 {CTRL P1 CMCTLP}
-    mos  MVCMPN     nmos 0.5u 0.13u 1 {VCM P2 CMOUTP}
-    mos  MVCMPP     pmos   1u 0.13u 1 {VCM P2B CMOUTP}
-    mos  MVBNP      nmos 0.5u 0.13u 1 {VBN P2 CMCTLP}
-    mos  MOUTNN     nmos 0.5u 0.13u 1 {OUTN P1 CMOUTN}
-    mos  MOUTNP     pmos   1u 0.13u 1 {OUTN P1B CMOUTN}
-    mos  MCTLN      nmos 0.5u 0.13u 1 {CTRL P1 CMCTLN}
-    mos  MVCMNN     nmos 0.5u 0.13u 1 {VCM P2 CMOUTN}
-    mos  MVCMNP     pmos   1u 0.13u 1 {VCM P2B CMOUTN}
-    mos  MVBNN      nmos 0.5u 0.13u 1 {VBN P2 CMCTLN}
-    mos  MVBNPP     pmos   1u 0.13u 1 {VBN P2B CMCTLP}
-    mos  MVBNNP     pmos   1u 0.13u 1 {VBN P2B CMCTLN}
+    # Core placement
+    set margin [expr {$ring_gap + $ring_width}]
+    lassign [footprint MINP] x1 y1 x2 y2
+    set pair_half [expr {($x2 - $x1) / 2.0 + $margin}]
+    lassign [footprint MFN0] x1 y1 x2 y2
+    set fold_half [expr {($x2 - $x1) / 2.0 + $margin}]
+    set axis [expr {$pair_half + $group_gap + $fold_half}]
 
-    # Top plate first
-    cap  CCP 8.165u 8.165u {CTRL OUTP}
-    cap  CSP 8.165u 8.165u {CMCTLP CMOUTP}
-    cap  CCN 8.165u 8.165u {CTRL OUTN}
-    cap  CSN 8.165u 8.165u {CMCTLN CMOUTN}
-
-    # Placement, top row first; matched devices side by side
-    row {
-        {n VDDA {MSP1 MSN1 MSP0 MSN0 MTAIL0 MTAIL1 MAIP MAIN MLSIP MLSIN}}
+    set tails {MTAIL0 MTAIL1A MTAIL1B MTAIL1C}
+    foreach side {N P} sign {-1 1} {
+        set upper($side) [list MS${side}1 MS${side}0 MCP${side}1 MCP${side}0]
+        set lower($side) [list MCN$side MF${side}0 MF${side}1A MF${side}1B MF${side}1C]
+        set bottom($side) [column $upper($side) [expr {$sign * $axis}] [expr {-$margin}]]
     }
+    set bottom(T) [column $tails 0 [expr {-$margin}]]
+    set top [expr {min($bottom(N), $bottom(T)) - 2 * $margin - $group_gap}]
+    foreach side {N P} sign {-1 1} {
+        set floor [column $lower($side) [expr {$sign * $axis}] $top]
+    }
+
+    # Pair with its FOLDN drain strap level with the source strap of MCNN
+    lassign [footprint MINP] x1 y1 x2 y2
+    lassign [centre MCNN] cx cy
+    set fold [expr {$cy - [dict get $::dev(MCNN) w] / 4.0}]
+    set w [dict get $::dev(MINP) w]
+    lassign [dict get $::dev(MINP) bbox] bx1 by1 bx2 by2
+    place MINP [expr {-($x2 - $x1) / 2.0}] [expr {$fold - $w / 3.0 - ($by2 - $by1) / 2.0 - ($by1 - $y1)}]
+    wire MINP
+    set ::risers {}
+
+    # Wells
+    set supply [enclose n VDDA [concat $upper(N) $tails $upper(P)]]
+    set ground(N) [enclose p VSS $lower(N)]
+    set ground(P) [enclose p VSS $lower(P)]
+    set well [enclose n TAIL MINP]
+
+    foreach name [concat $upper(N) $upper(P) $lower(N) $lower(P) $tails] {straps $name}
+
+    # Lines of both halves
+    set sides [list \
+        [list [expr {-$axis}] 1 [concat $upper(N) $lower(N)] {} ] \
+        [list $axis -1 [concat $upper(P) $lower(P)] {SRCN SRCP OUTN OUTP FOLDN FOLDP BOOSTN BOOSTP}]]
+    lines $sides {{SRCN 0 -0.25} {OUTN 1 0.25} {FOLDN 1} {VDDA 1} {VSS 1} {PFAST 1} {VBP 1} {PCFAST 1}
+        {VBPC 1} {BOOSTN 1} {CTRL 1} {NFAST 1}}
+
+    # Tail lines clear of the pair's risers
+    lassign [centre MINP] px py
+    set gate_low [gate_row MINP -1]
+    set taken [list -1.2 -0.6 0.6 1.2 [finger MINP 0] [finger MINP 17] [lindex $well 0]]
+    lines [list [list 0 1 $tails {}]] {{TAIL 0 0} {VDDA 1} {VBP 1} {PFAST 1}} $taken
+
+    # Pair: tail, dummies and well on one Metal5 bar under the gate row
+    set bar [expr {$gate_low - 0.7}]
+    lassign [centre MTAIL1C] tx ty
+    rect metal4 -0.1 [expr {$bar - 0.15}] 0.1 [expr {$ty + [dict get $::dev(MTAIL1C) w] / 4.0}]
+    foreach x [list [finger MINP 0] [finger MINP 17]] {
+        rect metal4 [expr {$x - 0.1}] [expr {$bar - 0.15}] [expr {$x + 0.1}] $gate_low
+    }
+    lassign $well xw yw
+    rect metal4 [expr {$xw - 0.1}] [expr {$yw - 0.15}] [expr {$xw + 0.1}] [expr {$bar + 0.15}]
+    span $xw $bar [finger MINP 17]
+    foreach x [list 0 [finger MINP 0]] {via 4 $x $bar}
+
+    # Fold nodes straight across to the fold lines
+    span -0.6 [expr {$py + $w / 3.0}] [lindex $line(FOLDN) 0]
+    span 0.6 [expr {$py - $w / 3.0}] [lindex $line(FOLDP) 0]
+
+    # Inputs end on the pair's gate risers
+    pad -1.2 [gate_row MINP 1]
+    pad 1.2 $gate_low
+    set ::tracks(INP) [list [list [gate_row MINP 1] -1.2 -1.2]]
+    set ::tracks(INN) [list [list $gate_low 1.2 1.2]]
+
+    # Well ties
+    span {*}$supply [lindex $line(VDDA) 0]
+    span {*}$ground(N) [lindex $line(VSS) 0]
+    span {*}$ground(P) [lindex $line(VSS) 1]
+
+    lassign [footprint MINP] x1 y1
+    set ::cursor [channel [expr {min($floor, $y1) - $margin - $::channel_gap}]]
+
+    # Boosters, CMFB switches and mode switches, N half on the left
     row {
-        {n VDDA {MCPP1 MCPN1 MCPP0 MCPN0 MPFASTP MPFASTOFF MPCFASTP MPCFASTOFF
-                 MOUTPP MVCMPP MOUTNP MVCMNP MVBNPP MVBNNP}}
-        {n TAIL {MINP}}
-        {n SHIFTP {MLSP}}
+        {n VDDA {MAIN MLSIN}}
         {n SHIFTN {MLSN}}
-    }
+        {n VDDA {MOUTNP MVCMNP MVBNNP MPFASTP MPFASTOFF MPCFASTP MPCFASTOFF
+                 MVBNPP MVCMPP MOUTPP}}
+        {n SHIFTP {MLSP}}
+        {n VDDA {MLSIP MAIP}}
+    } "" 0
     row {
-        {p VSS {MCNP MCNN MFP0 MFN0 MAP MAN MPFASTN MPCFASTN MNFAST MNFASTOFF
-                MOUTPN MCTLP MVCMPN MVBNP MOUTNN MCTLN MVCMNN MVBNN}}
-    }
+        {p VSS {MAN MOUTNN MCTLN MVCMNN MVBNN MPFASTN MPCFASTN MNFAST MNFASTOFF
+                MVBNP MVCMPN MCTLP MOUTPN MAP}}
+    } "" 0
     row {
-        {p VSS {MFP1 MFN1}}
-    }
-    row {
-        {- - {CSP CCP CCN CSN}}
-    }
+        {- - {CSN CCN CCP CSP}}
+    } "" 0
 
     # Both control capacitors share their top plate
-    lassign [centre CCP] xp yp
     lassign [centre CCN] xn yn
-    rect metal6 $xp [expr {$yp - 2.0}] $xn [expr {$yp + 2.0}]
+    lassign [centre CCP] xp yp
+    rect metal6 $xn [expr {$yn - 2.0}] $xp [expr {$yn + 2.0}]
 
     spines $ports
     write_cell ota1

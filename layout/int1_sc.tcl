@@ -14,8 +14,9 @@ set tab_height   4.0
 set bus_width    1.64
 set plate_bus    1.0
 set plate_offset 6.0
-set small_pitch  6.0
 set switch_gap   2.4
+set slice_width  11.6
+set slice_plate  4.495
 
 # ==============================================================================
 # Schematic devices
@@ -60,34 +61,6 @@ proc unit {name} {
     global schematic
     set params [dict get $schematic($name) params]
     cap $name [dict get $params w] [dict get $params l] [dict get $schematic($name) nets]
-}
-
-# Resonator units are painted here, not generated: the generator refuses
-# plates under 2 um and leaves a 1.29 um plate without a Vmim cut.
-proc small_unit {name} {
-    global schematic dev
-    set params [dict get $schematic($name) params]
-    set w [value [dict get $params w]]
-    set l [value [dict get $params l]]
-    set dev($name) [dict create kind cap nets [dict get $schematic($name) nets] \
-        bbox [list 0 0 [expr {$w + 1.2}] [expr {$l + 1.2}]] mim [list $w $l]]
-}
-
-proc paint_small_unit {name x y} {
-    global dev
-    lassign [dict get $dev($name) mim] w l
-    set cx [expr {$x + $w / 2.0 + 0.6}]
-    set cy [expr {$y + $l / 2.0 + 0.6}]
-    set hw [expr {$w / 2.0}]
-    set hl [expr {$l / 2.0}]
-    rect metal5 [expr {$cx - $hw - 0.6}] [expr {$cy - $hl - 0.6}] [expr {$cx + $hw + 0.6}] [expr {$cy + $hl + 0.6}]
-    rect metal6 [expr {$cx - max($hw, 0.82)}] [expr {$cy - max($hl, 0.82)}] \
-                [expr {$cx + max($hw, 0.82)}] [expr {$cy + max($hl, 0.82)}]
-    rect mimcap [expr {$cx - $hw}] [expr {$cy - $hl}] [expr {$cx + $hw}] [expr {$cy + $hl}]
-    # Vmim cuts keep 0.36 um inside the contact area (MIM.d)
-    rect mimcc [expr {$cx - 0.57}] [expr {$cy - 0.57}] [expr {$cx + 0.57}] [expr {$cy + 0.57}]
-    dict set dev($name) bbox [list [expr {$cx - $hw - 0.6}] [expr {$cy - $hl - 0.6}] \
-        [expr {$cx + $hw + 0.6}] [expr {$cy + $hl + 0.6}]]
 }
 
 proc dummy {name w l} {
@@ -302,39 +275,158 @@ proc landing {net x y} {
 # Resonator units
 # ==============================================================================
 
-# Units in one row about the centre line, each with its bottom plate on a
-# Metal5 tab at the left and its top plate on TopMetal1 down to a pad at the right.
-proc small_row {left_names right_names centre} {
-    global small_pitch cursor dev
+# Each unit stands in a slice of its own over its four switches, NMOS below
+# and PMOS above, with the plate between the rows. RT and RB stay inside the
+# slice on Metal2 and Metal3; sources and gates run out to Metal3 tracks
+# above and below the rows. Every other slice is mirrored, so that a bottom
+# plate never faces a summing node across a slice edge.
+
+set gap_risers   {SUMN VCM P1MB P2MB P1B P2B P1EB P2EB P1M P2M P1 P2 P1E P2E VCMI SUMP}
+set top_tracks   {{X2P X2N} VCM P1MB P2MB P1B P2B P1EB P2EB}
+set low_tracks   {P1M P2M P1 P2 P1E P2E {SUMN SUMP} VCMI}
+
+proc resonators {centre ports} {
+    global cursor slice_width gap_risers top_tracks low_tracks track reach
     set ::risers {}
-    set places {}
-    set k 0
-    foreach left [lreverse $left_names] right $right_names {
-        set offset [expr {$small_pitch / 2.0 + $k * $small_pitch}]
-        lappend places $left [expr {$centre - $offset}] $right [expr {$centre + $offset}]
-        incr k
-    }
-    set low $cursor
-    foreach {name x} $places {
-        lassign [dict get $dev($name) bbox] x1 y1 x2 y2
-        paint_small_unit $name [expr {$x - ($x2 - $x1) / 2.0}] [expr {$cursor - 1.0 - ($y2 - $y1)}]
-        lassign [dict get $dev($name) nets] top bottom
-        lassign [dict get $dev($name) bbox] x1 y1 x2 y2
-        lassign [centre $name] cx cy
+    array unset track
+    array unset reach
+    set gap [expr {0.5 * [llength $gap_risers] + 13.0}]
 
-        rect metal5 [expr {$cx - 1.2}] [expr {$y1 - 1.2}] [expr {$cx - 0.6}] [expr {$y1 + 0.3}]
-        via 4 [expr {$cx - 0.9}] [expr {$y1 - 0.9}]
-        lappend ::risers [list $bottom [expr {$cx - 0.9}] [expr {$y1 - 0.9}]]
-
-        set xt [expr {$cx + 0.72}]
-        rect metal6 [expr {$cx - 0.82}] [expr {$y1 - 2.9}] [expr {$cx + 1.54}] $cy
-        rect metal5 [expr {$xt - 0.5}] [expr {$y1 - 3.2}] [expr {$xt + 0.5}] [expr {$y1 - 1.6}]
-        rect via5   [expr {$xt - 0.31}] [expr {$y1 - 2.41}] [expr {$xt + 0.31}] [expr {$y1 - 1.79}]
-        via 4 $xt [expr {$y1 - 2.95}]
-        lappend ::risers [list $top $xt [expr {$y1 - 2.95}]]
-        set low [expr {min($low, $y1 - 3.2)}]
+    # Track heights and rows
+    set y [expr {$cursor - 0.5}]
+    foreach nets $top_tracks {
+        foreach net $nets {set track($net) $y}
+        set y [expr {$y - 0.6}]
     }
-    set cursor [channel [expr {$low - 0.6}]]
+    set yp [expr {$y - 1.5}]
+    set yc [expr {$yp - 3.245}]
+    set yn [expr {$yc - 3.245}]
+    set y [expr {$yn - 2.1}]
+    foreach nets $low_tracks {
+        foreach net $nets {set track($net) $y}
+        set y [expr {$y - 0.6}]
+    }
+    set low [expr {$y + 0.1}]
+
+    # Slices outwards from the centre, P at the left
+    set left [expr {$centre - $gap / 2.0 - 4 * $slice_width}]
+    set right [expr {$centre + $gap / 2.0 + 4 * $slice_width}]
+    foreach k {0 1 2 3} {
+        set sign [expr {$k % 2 ? 1 : -1}]
+        slice P $k [expr {$centre - $gap / 2.0 - ($k + 1) * $slice_width}] $sign $yn $yc $yp
+        slice N $k [expr {$centre + $gap / 2.0 + $k * $slice_width}] [expr {-$sign}] $yn $yc $yp
+    }
+
+    # Risers into the channel from the middle of the gap between P and N
+    set x [expr {$centre - 0.25 * ([llength $gap_risers] - 1)}]
+    foreach net $gap_risers {
+        riser $net $x $track($net) 3
+        lappend reach($net) $x
+        set x [expr {$x + 0.5}]
+    }
+
+    foreach net [array names track] {
+        set xs $reach($net)
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$track($net) - 0.15}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$track($net) + 0.15}]
+    }
+    foreach net {X2P X2N} {
+        set x [lindex $reach($net) 0]
+        box values [grid [expr {$x - 0.1}]] [grid [expr {$track($net) - 0.1}]] \
+                   [grid [expr {$x + 0.1}]] [grid [expr {$track($net) + 0.1}]]
+        label $net c metal3
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+
+    # Spines of the array's nets pass in the gap or outside the slices, so
+    # that none runs over a bottom plate.
+    for {set x $left} {$x <= $right} {set x [expr {$x + 1.0}]} {
+        if {abs($x - $centre) < $gap / 2.0 - 0.5} continue
+        lappend ::columns [list $x $low $cursor]
+    }
+
+    ring n VDDD [expr {$left - 1.4}] [expr {$yp - 1.2}] [expr {$right + 0.4}] [expr {$yp + 1.2}]
+    ring p VSS  [expr {$left - 0.4}] [expr {$yn - 1.2}] [expr {$right + 0.4}] [expr {$yn + 1.2}]
+    set cursor [channel [expr {$low - 1.0}]]
+}
+
+# One unit from x on, X C T S from the left, or from the right when sign is -1
+proc slice {side k x sign yn yc yp} {
+    global slice_width slice_plate
+    set columns {X 1.3 C 3.9 T 7.7 S 10.3}
+    foreach {switch offset} $columns {
+        set cx [expr {$sign > 0 ? $x + $offset : $x + $slice_width - $offset}]
+        set drain  [expr {$cx - $sign * 0.95}]
+        set source [expr {$cx + $sign * 0.95}]
+        foreach type {N P} y [list $yn $yp] direction {-1 1} {
+            set name MR$switch$side$k$type
+            switch_device $name
+            lassign [lrange [dict get $::dev($name) nets] 1 2] gate source_net
+            lassign [dict get $::dev($name) bbox] x1 y1 x2 y2
+            put $name [expr {$cx - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
+            set half [expr {[dict get $::dev($name) l] / 2.0 + $::gate_to_contact}]
+            rect metal1 [expr {min($cx - $sign * $half, $drain)}] [expr {$y - 0.1}] \
+                        [expr {max($cx - $sign * $half, $drain)}] [expr {$y + 0.1}]
+            rect metal1 [expr {min($cx + $sign * $half, $source)}] [expr {$y - 0.1}] \
+                        [expr {max($cx + $sign * $half, $source)}] [expr {$y + 0.1}]
+            via 1 $drain $y
+            via 1 $source $y
+            # Both gate contacts padded to the minimum Metal1 area
+            set gate_offset [expr {[dict get $::dev($name) w] / 2.0 + $::gate_to_poly}]
+            foreach gy [list [expr {$y - $gate_offset}] [expr {$y + $gate_offset}]] {
+                rect metal1 [expr {$cx - 0.25}] [expr {$gy - 0.105}] [expr {$cx + 0.25}] [expr {$gy + 0.105}]
+            }
+            set gy [expr {$y + $direction * $gate_offset}]
+            via 1 $cx $gy h
+            tap $gate $cx $gy
+        }
+        rect metal2 [expr {$drain - 0.1}] $yn [expr {$drain + 0.1}] $yp
+        set plates($switch) $drain
+        tap $source_net $source $yn $yp
+    }
+
+    # Bottom plate over X and C, top plate out over T and S. The unit is
+    # painted, not generated: the generator refuses plates under 2 um and
+    # leaves a 1.29 um plate without a Vmim cut.
+    lassign [dict get $::schematic(CR$side$k) nets] top bottom
+    set cx [expr {$sign > 0 ? $x + $slice_plate : $x + $slice_width - $slice_plate}]
+    rect metal5 [expr {$cx - 1.245}] [expr {$yc - 1.245}] [expr {$cx + 1.245}] [expr {$yc + 1.245}]
+    rect mimcap [expr {$cx - 0.645}] [expr {$yc - 0.645}] [expr {$cx + 0.645}] [expr {$yc + 0.645}]
+    # Vmim cuts keep 0.36 um inside the contact area (MIM.d)
+    rect mimcc [expr {$cx - 0.57}] [expr {$yc - 0.57}] [expr {$cx + 0.57}] [expr {$yc + 0.57}]
+    set ::dev(CR$side$k) [dict create kind cap nets [list $top $bottom]]
+
+    set xb $plates(C)
+    rect metal5 [expr {min($xb, $cx) - 0.3}] [expr {$yc - 0.3}] [expr {max($xb, $cx) + 0.3}] [expr {$yc + 0.3}]
+    # The top plate lands 2.8 um from the bottom plate, because Metal5
+    # sidewall coupling between the two adds straight to the unit.
+    set xt [expr {$cx + $sign * 4.5}]
+    rect metal5 [expr {$xt - 0.41}] [expr {$yc - 0.41}] [expr {$xt + 0.41}] [expr {$yc + 0.41}]
+    rect via5 [expr {$xt - 0.31}] [expr {$yc - 0.31}] [expr {$xt + 0.31}] [expr {$yc + 0.31}]
+    set xp [expr {$cx - $sign * 0.57}]
+    set xe [expr {$xt + $sign * 0.75}]
+    rect metal6 [expr {min($xp, $xe)}] [expr {$yc - 0.82}] [expr {max($xp, $xe)}] [expr {$yc + 0.82}]
+    foreach xv [list $xb $xt] {
+        via 3 $xv $yc
+        rect metal4 [expr {$xv - 0.15}] [expr {$yc - 0.25}] [expr {$xv + 0.15}] [expr {$yc + 0.25}]
+        via 4 $xv $yc
+    }
+    foreach {first second} [list $plates(X) $plates(C) $plates(T) $plates(S)] {
+        via 2 $first $yc
+        via 2 $second $yc
+        rect metal3 [expr {min($first, $second) - 0.15}] [expr {$yc - 0.15}] \
+                    [expr {max($first, $second) + 0.15}] [expr {$yc + 0.15}]
+    }
+}
+
+# Metal2 from the device rows (ylow to yhigh) to the net's track, with a Via2
+proc tap {net x ylow {yhigh ""}} {
+    global track reach
+    if {$yhigh eq ""} {set yhigh $ylow}
+    set y $track($net)
+    rect metal2 [expr {$x - 0.1}] [expr {min($ylow, $y)}] [expr {$x + 0.1}] [expr {max($yhigh, $y)}]
+    via 2 $x $y
+    lappend reach($net) $x
 }
 
 # ==============================================================================
@@ -352,9 +444,7 @@ proc int1_sc {} {
     # Track order; summing nodes and top plates kept apart from the driven
     # bottom plates, because a coupling between them adds to Cs or Ci.
     set netorder {SUMP SUMN TOPP TOPN VCMI VSS OUTP OUTN AMPINP AMPINN
-        AMPOUTP AMPOUTN BOTP BOTN VINP VINN VREFP VREFN VCM X2P X2N
-        RTP0 RTP1 RTP2 RTP3 RTN0 RTN1 RTN2 RTN3
-        RBP0 RBP1 RBP2 RBP3 RBN0 RBN1 RBN2 RBN3
+        AMPOUTP AMPOUTN BOTP BOTN VINP VINN VREFP VREFN VCM
         P1 P1B P1E P1EB P2 P2B P2E P2EB P2Y P2YB P2N P2NB
         P1M P1MB P2M P2MB CH CHB CIX CIS RST RSTB VDDD}
 
@@ -372,45 +462,31 @@ proc int1_sc {} {
     }
     foreach name [concat {*}$pattern] {unit $name}
 
-    set resonator_p {CRP0 CRP1 CRP2 CRP3}
-    set resonator_n {CRN3 CRN2 CRN1 CRN0}
-    foreach name [concat $resonator_p $resonator_n] {small_unit $name}
-
-    # Switch rows, P side at the left and N side mirrored at the right
-    set unit_p {}
-    set unit_n {}
-    foreach k {0 1 2 3} {
-        lappend unit_p MRXP$k MRCP$k MRTP$k MRSP$k
-        set unit_n [concat [list MRSN$k MRTN$k MRCN$k MRXN$k] $unit_n]
+    set rows {
+        {n VDDD {MINPP MRPP MTCPP MTSPP MCOPSP MCOPXP MZSPP MZOP
+                 MZSNP MCONXP MCONSP MTSNP MTCNP MRPN MINNP}}
+        {p VSS  {MINPN MRNP MTCPN MTSPN MCIPS MCIPX MCOPSN MCOPXN MZSPN MZON
+                 MZSNN MCONXN MCONSN MCINX MCINS MTSNN MTCNN MRNN MINNN}}
     }
-    set rows [list \
-        [list n VDDD [concat [lmap name $unit_p {string cat $name P}] \
-                             [lmap name $unit_n {string cat $name P}]]] \
-        [list p VSS  [concat [lmap name $unit_p {string cat $name N}] \
-                             [lmap name $unit_n {string cat $name N}]]] \
-        [list n VDDD {MINPP MRPP MTCPP MTSPP MCOPSP MCOPXP MZSPP MZOP
-                      MZSNP MCONXP MCONSP MTSNP MTCNP MRPN MINNP}] \
-        [list p VSS  {MINPN MRNP MTCPN MTSPN MCIPS MCIPX MCOPSN MCOPXN MZSPN MZON
-                      MZSNN MCONXN MCONSN MCINX MCINS MTSNN MTCNN MRNN MINNN}]]
     foreach group $rows {
-        foreach name [lindex $group 2] {switch_device $name}
-    }
-
-    # Every schematic device drawn, and every net on a track
-    foreach name [array names schematic] {
-        set model [dict get $schematic($name) model]
-        if {$model eq "cparasitic"} continue
-        if {![info exists ::dev($name)]} {error "$name of the schematic is not drawn"}
-        foreach net [lrange [dict get $schematic($name) nets] 0 2] {
-            if {$net ni $netorder} {error "$net has no place in the track order"}
+        foreach name [lindex $group 2] {
+            switch_device $name
+            foreach net [lrange [dict get $::dev($name) nets] 0 2] {
+                if {$net ni $netorder} {error "$net has no place in the track order"}
+            }
         }
     }
 
     set centre [cap_array $pattern $sides]
-    small_row $resonator_p $resonator_n $centre
+    resonators $centre $ports
     foreach group $rows {
         row [list $group] $::switch_gap $centre
         foreach name [lindex $group 2] {bridge $name}
+    }
+
+    foreach name [array names schematic] {
+        if {[dict get $schematic($name) model] eq "cparasitic"} continue
+        if {![info exists ::dev($name)]} {error "$name of the schematic is not drawn"}
     }
 
     # Spines keep 1.1 um from their neighbours here, not 0.6 um, because two
