@@ -1280,6 +1280,11 @@ The attempts are as follows.
 5. The modulator's sign-off on all eight cores, with the core's on one
    beside it for its 14 minutes, and the rows of int1_gain and
    mode_switch first among the project rows, so that they start early.
+   The CI run of commit 8fe8fb6 took 91 minutes while other simulations
+   ran on the machine, and that of commit e7d326e, with the redrawn core,
+   82 minutes (4751 s of spec, 582 ngspice CPU-minutes). signoff still
+   starts the locked rows first, so modulator_tt started 31 minutes and
+   int1_gain and mode_switch 49 minutes into the spec section.
 
 Eight 48-clock fast runs side by side cost 6.9 to 7.3 CPU-s a clock,
 against 6.4 for six side by side and 5.7 for a run alone, and a clock
