@@ -196,6 +196,21 @@ proc strap {name y strips} {
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
 }
 
+# Drain and source straps of a multi-finger device, a quarter width off centre
+proc straps {name} {
+    global dev
+    set nf [dict get $dev($name) nf]
+    set w  [dict get $dev($name) w]
+    lassign [centre $name] cx cy
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2} {lappend sources $k} else {lappend drains $k}
+    }
+    strap $name [expr {$cy + $w / 4.0}] $drains
+    strap $name [expr {$cy - $w / 4.0}] $sources
+}
+
 proc wire {name} {
     global dev
     switch [dict get $dev($name) kind] {
@@ -229,17 +244,9 @@ proc wire_mos {name} {
         return
     }
 
-    set drains {}
-    set sources {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        if {$k % 2} {lappend sources $k} else {lappend drains $k}
-    }
-    set ydrain  [expr {$cy + $w / 4.0}]
-    set ysource [expr {$cy - $w / 4.0}]
-    strap $name $ydrain $drains
-    strap $name $ysource $sources
-    riser $drain  [expr {$cx - 0.6}] $ydrain 3
-    riser $source [expr {$cx + 0.6}] $ysource 3
+    straps $name
+    riser $drain  [expr {$cx - 0.6}] [expr {$cy + $w / 4.0}] 3
+    riser $source [expr {$cx + 0.6}] [expr {$cy - $w / 4.0}] 3
     riser $gate   $cx $below 2 1 h
 }
 
@@ -510,20 +517,6 @@ proc write_cell {name} {
 # every net of a column is one Metal4 line straight over the devices, with a
 # via wherever it crosses a strap or gate row of its own. The N half stands
 # left of the input pair and the P half mirrors it on the right.
-
-proc straps {name} {
-    global dev
-    set nf [dict get $dev($name) nf]
-    set w  [dict get $dev($name) w]
-    lassign [centre $name] cx cy
-    set drains {}
-    set sources {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        if {$k % 2} {lappend sources $k} else {lappend drains $k}
-    }
-    strap $name [expr {$cy + $w / 4.0}] $drains
-    strap $name [expr {$cy - $w / 4.0}] $sources
-}
 
 # Spots where a line of net lands on the device, as {kind y low high}, with
 # low and high counted from axis

@@ -8,7 +8,7 @@ source $root/scripts/profile.tcl
 
 set mode   [lindex $argv 0]
 set folder $env(SIGNOFF_DIR)
-set model  $root/build/model/Vmodel_tb
+set model  $profile::model
 set span   1.2
 
 if {$mode ni {quiet fast}} {

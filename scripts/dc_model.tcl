@@ -7,7 +7,7 @@ cd $root
 source $root/scripts/profile.tcl
 
 set folder $env(SIGNOFF_DIR)
-set model  $root/build/model/Vmodel_tb
+set model  $profile::model
 set span   1.2
 set levels {0 0.3 -0.3}
 

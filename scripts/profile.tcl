@@ -6,8 +6,9 @@
 # command, and the figures that it prints become the model's parameters.
 
 namespace eval profile {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable pi   3.141592653589793
+    variable root  [file normalize [file join [file dirname [info script]] ..]]
+    variable model [file join $root build model Vmodel_tb]
+    variable pi    3.141592653589793
 
     # deck          figures it must print
     variable decks {
@@ -238,8 +239,8 @@ proc profile::write_params {figures path} {
 # window and one to stop on, as in the transistors' record after its reset.
 # Returns the level in mV that measure.dclevel reads from the bits.
 proc profile::model_level {params mode level bits args} {
-    variable root
-    exec -ignorestderr $root/build/model/Vmodel_tb +verilator+quiet \
+    variable model
+    exec -ignorestderr $model +verilator+quiet \
         +params=$params +mode=$mode +dc=$level +clocks=193 +out=$bits {*}$args
     set report [exec python3 -m measure.dclevel --bits $bits]
     if {![regexp {level_mv = (\S+)} $report -> level_mv]} {
@@ -254,13 +255,13 @@ proc profile::model_level {params mode level bits args} {
 
 # In-band SNDR of a sine on bin over the averaged spectra of the seeds
 proc profile::model_sndr {folder name mode fs osr bin clocks amplitude seeds args} {
-    variable root
+    variable model
     set fin  [expr {$bin * $fs / $clocks}]
     set band [expr {$fs / (2.0 * $osr)}]
     set files {}
     foreach seed $seeds {
         set bits [file join $folder ${name}_$seed.bits]
-        exec -ignorestderr $root/build/model/Vmodel_tb +verilator+quiet +mode=$mode \
+        exec -ignorestderr $model +verilator+quiet +mode=$mode \
             +clocks=$clocks +amplitude=$amplitude +frequency=$fin +seed=$seed +out=$bits {*}$args
         lappend files $bits
     }

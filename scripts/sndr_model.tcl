@@ -15,7 +15,7 @@ if {$params eq ""} {
     set folder [file normalize build/sndr]
     file mkdir $folder
 }
-set model   $root/build/model/Vmodel_tb
+set model   $profile::model
 set clocks  65536
 set seeds   {1 2 3 4}
 set offsets {-0.02 0.02}

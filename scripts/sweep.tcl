@@ -7,7 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source $root/scripts/profile.tcl
 
-set model   build/model/Vmodel_tb
+set model   $profile::model
 set work    build/sweep
 set clocks  65536
 set seeds   {1 2 3 4}
