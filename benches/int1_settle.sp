@@ -9,18 +9,20 @@
 * p2 integrates exactly one full-scale step. The supplies ramp from 0 V in
 * 1 us, the clock starts, and RST_N is held low for nrst clocks as in the rig.
 * The first clock after the release moves x1 to -0.12 V, then +0.6 V with
-* y = -1 and -0.6 V with y = +1 alternate, and x1 steps by 0.24 V. The clock
-* stops after nclk clocks.
+* y = -1 and -0.6 V with y = +1 alternate, and x1 steps by 0.24 V. The input
+* and y change early in p1, before the sample is taken, so that no edge
+* couples into x1 while p2 is being measured. The clock stops after nclk
+* clocks.
 .subckt steprig X1P X1N P2 params: fast=0 fclk=1.28e6 tramp=1u nrst=24 nclk=32
 .param per={1/fclk} t0={tramp+nrst*per}
 xref  vdda vddd vcm vrefp vrefn ibias refs tramp={tramp}
-vinp  inp0  0     pwl(0 0 {tramp} {vdd/2} {t0+1.25*per-1n} {vdd/2} {t0+1.25*per} {vdd/2+0.3}
-+                     {t0+2.25*per-1n} {vdd/2+0.3} {t0+2.25*per} {vdd/2-0.3}
-+                     {t0+3.25*per-1n} {vdd/2-0.3} {t0+3.25*per} {vdd/2+0.3}) r={t0+1.25*per}
+vinp  inp0  0     pwl(0 0 {tramp} {vdd/2} {t0+1.55*per-1n} {vdd/2} {t0+1.55*per} {vdd/2+0.3}
++                     {t0+2.55*per-1n} {vdd/2+0.3} {t0+2.55*per} {vdd/2-0.3}
++                     {t0+3.55*per-1n} {vdd/2-0.3} {t0+3.55*per} {vdd/2+0.3}) r={t0+1.55*per}
 rinp  inp0  vinp  100
-vinn  inn0  0     pwl(0 0 {tramp} {vdd/2} {t0+1.25*per-1n} {vdd/2} {t0+1.25*per} {vdd/2-0.3}
-+                     {t0+2.25*per-1n} {vdd/2-0.3} {t0+2.25*per} {vdd/2+0.3}
-+                     {t0+3.25*per-1n} {vdd/2+0.3} {t0+3.25*per} {vdd/2-0.3}) r={t0+1.25*per}
+vinn  inn0  0     pwl(0 0 {tramp} {vdd/2} {t0+1.55*per-1n} {vdd/2} {t0+1.55*per} {vdd/2-0.3}
++                     {t0+2.55*per-1n} {vdd/2-0.3} {t0+2.55*per} {vdd/2+0.3}
++                     {t0+3.55*per-1n} {vdd/2+0.3} {t0+3.55*per} {vdd/2-0.3}) r={t0+1.55*per}
 rinn  inn0  vinn  100
 vy    y0    0     pwl(0 0 {tramp} {vddd} {t0+1.5*per+5n} {vddd} {t0+1.5*per+5.2n} 0
 +                     {t0+2.5*per+5n} 0 {t0+2.5*per+5.2n} {vddd}
