@@ -663,13 +663,13 @@ proc ota1 {} {
 
     # Sizes as in the schematic; nets as drain, gate, source
     pair MINP MINN        80u 0.35u 8 {FOLDN INP TAIL} {FOLDP INN}
-    mos  MTAIL0     pmos  36u 1.5u  6 {TAIL VBP VDDA}
+    mos  MTAIL0     pmos  54u 1.5u  6 {TAIL VBP VDDA}
     foreach part {A B C} {
-        mos MTAIL1$part pmos 36u 1.5u 6 {TAIL PFAST VDDA}
+        mos MTAIL1$part pmos 54u 1.5u 6 {TAIL PFAST VDDA}
     }
     foreach side {N P} {
-        mos  MS${side}1     pmos  54u 1.5u  9 [list SRC$side PFAST VDDA]
-        mos  MS${side}0     pmos  18u 1.5u  3 [list SRC$side VBP VDDA]
+        mos  MS${side}1     pmos  81u 1.5u  9 [list SRC$side PFAST VDDA]
+        mos  MS${side}0     pmos  27u 1.5u  3 [list SRC$side VBP VDDA]
         mos  MCP${side}1    pmos  90u 0.5u  9 [list OUT$side PCFAST SRC$side]
         mos  MCP${side}0    pmos  30u 0.5u  3 [list OUT$side VBPC SRC$side]
         mos  MCN$side       nmos  80u 1u    8 [list OUT$side BOOST$side FOLD$side]
@@ -678,10 +678,10 @@ proc ota1 {} {
             mos MF${side}1$part nmos 18u 3u 6 [list FOLD$side NFAST VSS]
         }
 
-        mos  MLS$side       pmos  10u 2u    1 [list VSS FOLD$side SHIFT$side]
-        mos  MLSI$side      pmos   2u 5u    1 [list SHIFT$side VBP VDDA]
+        mos  MLS$side       pmos   3u 2u    1 [list VSS FOLD$side SHIFT$side]
+        mos  MLSI$side      pmos   3u 5u    1 [list SHIFT$side VBP VDDA]
         mos  MA$side        nmos 0.5u 6u    1 [list BOOST$side SHIFT$side VSS]
-        mos  MAI$side       pmos   8u 5u    1 [list BOOST$side VBP VDDA]
+        mos  MAI$side       pmos  12u 5u    1 [list BOOST$side VBP VDDA]
 
         mos  MOUT${side}N   nmos 0.5u 0.13u 1 [list OUT$side P1 CMOUT$side]
         mos  MOUT${side}P   pmos   1u 0.13u 1 [list OUT$side P1B CMOUT$side]
@@ -719,7 +719,11 @@ proc ota1 {} {
         set lower($side) [list MCN$side MF${side}0 MF${side}1A MF${side}1B MF${side}1C]
         set bottom($side) [column $upper($side) [expr {$sign * $axis}] [expr {-$margin}]]
     }
-    set bottom(T) [column $tails 0 [expr {-$margin}]]
+    # The tail column is split by a tap bar, which keeps every tail finger
+    # within the 20 um of a well tie that latch-up asks (LU.a)
+    set split [column [lrange $tails 0 1] 0 [expr {-$margin}]]
+    set tap_y [expr {$split - $ring_gap - $ring_width / 2.0}]
+    set bottom(T) [column [lrange $tails 2 3] 0 [expr {$split - 2 * $ring_gap - $ring_width}]]
     set top [expr {min($bottom(N), $bottom(T)) - 2 * $margin - $group_gap}]
     foreach side {N P} sign {-1 1} {
         set floor [column $lower($side) [expr {$sign * $axis}] $top]
@@ -755,6 +759,12 @@ proc ota1 {} {
     set gate_low [gate_row MINP -1]
     set taken [list -1.2 -0.6 0.6 1.2 [finger MINP 0] [finger MINP 17] [lindex $well 0]]
     lines [list [list 0 1 $tails {}]] {{TAIL 0 0} {VDDA 1} {VBP 1} {PFAST 1}} $taken
+    lassign [footprint MTAIL1A] x1 y1 x2 y2
+    set half [expr {$ring_width / 2.0}]
+    rect nsd $x1 [expr {$tap_y - $half}] $x2 [expr {$tap_y + $half}]
+    rect metal1 $x1 [expr {$tap_y - $half}] $x2 [expr {$tap_y + $half}]
+    rect nsc [expr {$x1 + 0.15}] [expr {$tap_y - $half + 0.15}] [expr {$x2 - 0.15}] [expr {$tap_y + $half - 0.15}]
+    stack [lindex $line(VDDA) end] $tap_y 1
 
     # Pair: tail, dummies and well on one Metal5 bar under the gate row
     set bar [expr {$gate_low - 0.7}]

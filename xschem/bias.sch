@@ -50,12 +50,12 @@ C {lab_pin.sym} 1080 260 0 0 {name=l18 lab=VBPC}
 C {lab_pin.sym} 1120 290 0 1 {name=l19 lab=VBP}
 C {lab_pin.sym} 1120 260 0 1 {name=l20 lab=VDDA}
 T {PMOS cascode unit, gm/ID 18} 1060 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 260 0 0 {name=MP1 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 260 0 0 {name=MP1 l=1.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 230 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 1520 260 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 1560 290 0 1 {name=l23 lab=PSRC1}
 C {lab_pin.sym} 1560 260 0 1 {name=l24 lab=VDDA}
-T {PMOS unit, 5 uA, gm/ID 10} 1500 320 0 0 0.2 0.2 {}
+T {PMOS unit, 5 uA, gm/ID 12, the density of the OTA sources} 1500 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MN2 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 1 {name=l25 lab=NSINK2}
 C {lab_pin.sym} 1080 520 0 0 {name=l26 lab=NREF}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1120 810 0 1 {name=l35 lab=VBPC}
 C {lab_pin.sym} 1120 780 0 1 {name=l36 lab=VDDA}
 T {strong inversion, 0.22 V across the sources} 1060 840 0 0 0.2 0.2 {}
 T {VBN and VBNC} 1900 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP3 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP3 l=1.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l37 lab=VDDA}
 C {lab_pin.sym} 1980 0 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 2020 30 0 1 {name=l39 lab=PSRC3}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1980 520 0 0 {name=l54 lab=FOLD}
 C {lab_pin.sym} 2020 550 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 2020 520 0 1 {name=l56 lab=SHIFT}
 T {as the OTA level shift} 1960 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 520 0 0 {name=MLSIR l=5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 520 0 0 {name=MLSIR l=5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 490 0 1 {name=l57 lab=VDDA}
 C {lab_pin.sym} 2420 520 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 2460 550 0 1 {name=l59 lab=SHIFT}
@@ -117,14 +117,14 @@ C {lab_pin.sym} 1980 780 0 0 {name=l62 lab=SHIFT}
 C {lab_pin.sym} 2020 810 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 2020 780 0 1 {name=l64 lab=VSS}
 T {as the OTA booster} 1960 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 780 0 0 {name=MAIR l=5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 780 0 0 {name=MAIR l=5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 750 0 1 {name=l65 lab=VDDA}
 C {lab_pin.sym} 2420 780 0 0 {name=l66 lab=VBP}
 C {lab_pin.sym} 2460 810 0 1 {name=l67 lab=VBNC}
 C {lab_pin.sym} 2460 780 0 1 {name=l68 lab=VDDA}
 T {1 uA load} 2400 840 0 0 0.2 0.2 {}
 T {VCMI} 2800 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MP5 l=1.5u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MP5 l=1.5u w=45u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -30 0 1 {name=l69 lab=VDDA}
 C {lab_pin.sym} 2880 0 0 0 {name=l70 lab=VBP}
 C {lab_pin.sym} 2920 30 0 1 {name=l71 lab=PSRC5}

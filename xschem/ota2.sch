@@ -26,13 +26,13 @@ C {ipin.sym} -400 -20 0 0 {name=p15 lab=P2B}
 C {iopin.sym} -400 0 0 0 {name=p16 lab=VDDA}
 C {iopin.sym} -400 20 0 0 {name=p17 lab=VSS}
 T {input stage} 100 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MTAIL0 l=1.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MTAIL0 l=1.5u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VDDA}
-T {10 uA, gm/ID 10} 160 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MTAIL1 l=1.5u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA, gm/ID 12} 160 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MTAIL1 l=1.5u w=54u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l5 lab=VDDA}
 C {lab_pin.sym} 620 0 0 0 {name=l6 lab=PFAST}
 C {lab_pin.sym} 660 30 0 1 {name=l7 lab=TAIL}
@@ -51,13 +51,13 @@ C {lab_pin.sym} 660 290 0 1 {name=l15 lab=FOLDP}
 C {lab_pin.sym} 660 260 0 1 {name=l16 lab=TAIL}
 T {matched to MINP} 600 320 0 0 0.2 0.2 {}
 T {OUTP branch} 1000 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MSP0 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MSP0 l=1.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 1080 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1120 30 0 1 {name=l19 lab=SRCP}
 C {lab_pin.sym} 1120 0 0 1 {name=l20 lab=VDDA}
-T {5 uA, gm/ID 10} 1060 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 0 {name=MSP1 l=1.5u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5 uA, gm/ID 12} 1060 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 0 {name=MSP1 l=1.5u w=27u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=PFAST}
 C {lab_pin.sym} 1560 30 0 1 {name=l23 lab=SRCP}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l46 lab=FOLDP}
 C {lab_pin.sym} 2020 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l48 lab=SHIFTP}
 T {0.5 uA, weak inversion} 1960 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 0 0 0 {name=MLSIP l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 0 0 0 {name=MLSIP l=5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 -30 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} 2420 0 0 0 {name=l50 lab=VBP}
 C {lab_pin.sym} 2460 30 0 1 {name=l51 lab=SHIFTP}
@@ -112,20 +112,20 @@ C {lab_pin.sym} 1980 260 0 0 {name=l54 lab=SHIFTP}
 C {lab_pin.sym} 2020 290 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 2020 260 0 1 {name=l56 lab=VSS}
 T {strong inversion, fold node 0.24 V} 1960 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 260 0 0 {name=MAIP l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 260 0 0 {name=MAIP l=5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 230 0 1 {name=l57 lab=VDDA}
 C {lab_pin.sym} 2420 260 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 2460 290 0 1 {name=l59 lab=BOOSTP}
 C {lab_pin.sym} 2460 260 0 1 {name=l60 lab=VDDA}
 T {0.5 uA, a tenth of the unit} 2400 320 0 0 0.2 0.2 {}
 T {OUTN branch} 2800 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MSN0 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MSN0 l=1.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -30 0 1 {name=l61 lab=VDDA}
 C {lab_pin.sym} 2880 0 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 2920 30 0 1 {name=l63 lab=SRCN}
 C {lab_pin.sym} 2920 0 0 1 {name=l64 lab=VDDA}
 T {as MSP0} 2860 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 0 0 0 {name=MSN1 l=1.5u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 0 0 0 {name=MSN1 l=1.5u w=27u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 -30 0 1 {name=l65 lab=VDDA}
 C {lab_pin.sym} 3320 0 0 0 {name=l66 lab=PFAST}
 C {lab_pin.sym} 3360 30 0 1 {name=l67 lab=SRCN}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 3780 0 0 0 {name=l90 lab=FOLDN}
 C {lab_pin.sym} 3820 30 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 3820 0 0 1 {name=l92 lab=SHIFTN}
 T {as MLSP} 3760 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4240 0 0 0 {name=MLSIN l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 0 0 0 {name=MLSIN l=5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4260 -30 0 1 {name=l93 lab=VDDA}
 C {lab_pin.sym} 4220 0 0 0 {name=l94 lab=VBP}
 C {lab_pin.sym} 4260 30 0 1 {name=l95 lab=SHIFTN}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 3780 260 0 0 {name=l98 lab=SHIFTN}
 C {lab_pin.sym} 3820 290 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 3820 260 0 1 {name=l100 lab=VSS}
 T {as MAP} 3760 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4240 260 0 0 {name=MAIN l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 260 0 0 {name=MAIN l=5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4260 230 0 1 {name=l101 lab=VDDA}
 C {lab_pin.sym} 4220 260 0 0 {name=l102 lab=VBP}
 C {lab_pin.sym} 4260 290 0 1 {name=l103 lab=BOOSTN}
