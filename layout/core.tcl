@@ -678,7 +678,7 @@ proc ota1 {} {
             mos MF${side}1$part nmos 18u 3u 6 [list FOLD$side NFAST VSS]
         }
 
-        mos  MLS$side       pmos   3u 2u    1 [list VSS FOLD$side SHIFT$side]
+        mos  MLS$side       pmos   4u 2u    1 [list VSS FOLD$side SHIFT$side]
         mos  MLSI$side      pmos   3u 5u    1 [list SHIFT$side VBP VDDA]
         mos  MA$side        nmos 0.5u 6u    1 [list BOOST$side SHIFT$side VSS]
         mos  MAI$side       pmos  12u 5u    1 [list BOOST$side VBP VDDA]

@@ -94,7 +94,7 @@ C {lab_pin.sym} 1120 810 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1120 780 0 1 {name=l44 lab=VSS}
 T {three more legs} 1060 840 0 0 0.2 0.2 {}
 T {OUTP cascode booster} 1900 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MLSP l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MLSP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l45 lab=SHIFTP}
 C {lab_pin.sym} 1980 0 0 0 {name=l46 lab=FOLDP}
 C {lab_pin.sym} 2020 30 0 1 {name=l47 lab=VSS}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 2020 230 0 1 {name=l53 lab=BOOSTP}
 C {lab_pin.sym} 1980 260 0 0 {name=l54 lab=SHIFTP}
 C {lab_pin.sym} 2020 290 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 2020 260 0 1 {name=l56 lab=VSS}
-T {strong inversion, fold node 0.19 V at tt} 1960 320 0 0 0.2 0.2 {}
+T {strong inversion, fold node 0.21 V at tt} 1960 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 260 0 0 {name=MAIP l=5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 230 0 1 {name=l57 lab=VDDA}
 C {lab_pin.sym} 2420 260 0 0 {name=l58 lab=VBP}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 2920 810 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 2920 780 0 1 {name=l88 lab=VSS}
 T {three more legs} 2860 840 0 0 0.2 0.2 {}
 T {OUTN cascode booster} 3700 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=MLSN l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=MLSN l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -30 0 1 {name=l89 lab=SHIFTN}
 C {lab_pin.sym} 3780 0 0 0 {name=l90 lab=FOLDN}
 C {lab_pin.sym} 3820 30 0 1 {name=l91 lab=VSS}
@@ -390,14 +390,14 @@ C {sg13g2_pr/cap_cpara.sym} 1100 4280 0 0 {name=CWTAIL model=cparasitic C=6f spi
 C {lab_pin.sym} 1100 4250 0 1 {name=l225 lab=TAIL}
 C {lab_pin.sym} 1100 4310 0 1 {name=l226 lab=VSS}
 T {The boosters hold each fold node one NMOS gate-source voltage below
-the level shift, so VBNC is not used here: 0.19 V at tt, 0.14 V at ss
-and -40 C and 0.25 V at 85 C, which leaves the NMOS cascode 0.09 V at
+the level shift, so VBNC is not used here: 0.21 V at tt, 0.16 V at ss
+and -40 C and 0.27 V at 85 C, which leaves the NMOS cascode 0.07 V at
 the -0.2 V end of its swing at 1.08 V.} -400 100 0 0 0.3 0.3 {}
 T {The sink legs of the fast mode take VBN, not CTRL, so that switching
 them in does not share charge with the control node.} -400 180 0 0 0.3 0.3 {}
 T {The switched capacitors are refreshed to VCM - VBN in p2 and join
 the fixed ones in p1.} -400 260 0 0 0.3 0.3 {}
 T {The loop-model sweep (make sweep) needs a GBW of 1.25 MHz and a slew rate of
-2.5 V/us quiet, 5 MHz and 5 V/us fast. The p2 loop crosses over at 20.1 and
-50.0 MHz at tt (ota1_loop), and the branch currents slew about 18 and 74 V/us,
+2.5 V/us quiet, 5 MHz and 5 V/us fast. The p2 loop crosses over at 20.5 and
+52.2 MHz at tt (ota1_loop), and the branch currents slew about 18 and 74 V/us,
 so the margin is over ten times: the 0.1% settling rows size this OTA.} -400 340 0 0 0.3 0.3 {}
