@@ -103,7 +103,13 @@ The performance at each corner is given in the following table, which
 The netlist column is the label that signoff gives the run; in every bench
 of that configuration ota1 and int1_sc are simulated from their merged
 extraction and the other blocks from their schematics. The drawn core's
-own rows (DRC, LVS and the extracted OTA) are in the README.
+own rows (DRC, LVS and the extracted OTA) are in the README. The table's
+corners are tt (1.2 V, 27 °C), ss (1.08 V, -40 °C) and ff (1.32 V,
+85 °C). The first OTA has the least headroom at 1.08 V and 85 °C: there
+its least gain over the ±0.4 V differential swing is 56.15 dB in the fast
+mode and 59.95 dB in the quiet mode, worst of tt, ss and ff transistors,
+against 55 dB (extracted ota1, signoff/core.toml, CI run of commit
+61ba387).
 
 .. include:: results.rst
 
@@ -139,7 +145,7 @@ benches. Each figure names its run in its title.
    after 32 dropped. The lines are the model with the tt parameter file
    (193 clocks a point, -100% to +100% in 5% steps). The points are the
    whole transistor-level modulator with ota1 and int1_sc from the merged
-   extraction, from the CI run of commit 5ae8f50 at tt, ss and ff.
+   extraction, from the CI run of commit 61ba387 at tt, ss and ff.
 
 .. figure:: plots/noise_quiet.png
 

@@ -2,9 +2,9 @@
 .. design_notes.rst   design failures, their causes and fixes
 .. ------------------------------------------------------------------------------
 
-================================
+==================================
 speedswitch-modulator design notes
-================================
+==================================
 
 Each entry gives a failure met while the circuit was built, its cause and the
 fix. Attempts at a missed limit are recorded under section 2 with what was
@@ -342,7 +342,8 @@ fold node, set by the booster's level shift, follows temperature rather
 than process, by about +1 mV/K: 0.187 V at ss and -40 C, 0.243 V at tt,
 0.247 V at ss_bcs, 0.240 V at ff_wcs and 0.306 V at ff and 85 C, because
 the booster's input device MAP runs in strong inversion and its level
-shifter MLSP in weak inversion. The attempts are in section 2.4.
+shifter MLSP in weak inversion. The attempts, and the change that met
+the row at every crossing, are in section 2.4.
 
 1.22 Summing nodes after the reset at ss
 ----------------------------------------
@@ -483,14 +484,14 @@ int1_settle, 27 min for power, 29 min for mode_switch, 16 min for startup
 and 30.5 min for agree_fast.
 
 1.25 The drawn core in the whole loop
-------------------------------------
+-------------------------------------
 
 signoff/core.toml now runs int1_settle as well, with ota1 and int1_sc
 from their extraction and the other blocks from their schematics, and
-judges every locked row of ota1 and int1_sc there as a core_ row with the
+judges every locked row of ota1 and int1_sc there as a ``core_`` row with the
 locked limit. The schematics of the blocks around the core come in as
 plain subcircuits; xschem writes clkgen's port list on comment lines that
-begin with "*+", which the sed of layout/core.mk turns back into
+begin with ``*+``, which the sed of layout/core.mk turns back into
 continuation lines.
 
 int1_settle on the extraction gave settle_fast 70.9, 65.0 and 75.1 ns and
@@ -498,14 +499,15 @@ settle_quiet 193.8, 192.3 and 196.2 ns at tt, ss and ff (`signoff sim` of
 signoff/core.toml, about 16 minutes of wall time each with nine runs side
 by side). Both rows are met, but the quiet step takes twice the 97 to
 104 ns of the schematic (section 1.24), while the fast step takes 10 to
-20% longer. The cause of the quiet difference has not been analysed yet.
+20% longer. The quiet difference came from the deck, whose input stepped
+inside the measured p2 (section 1.42).
 
 The three extracted runs would leave five cores idle, so .ci/run starts
 signoff/core.toml in the background, runs signoff/modulator.toml beside
 it, and prints the core's report after.
 
 1.26 The whole CI run of the drawn core beside the modulator
--------------------------------------------------------------
+------------------------------------------------------------
 
 .ci/run on a clean clone of commit 1685c69 with an empty HOME passed in
 3338 s of wall time (417 CPU-minutes on 8 cores). signoff/core.toml gave
@@ -979,7 +981,7 @@ transients, so more ngspice runs than cores were running at times. The
 30-minute aim is further off (signoff/pending, ci-time).
 
 1.41 Placed signal nets in the drawn core
-----------------------------------------
+-----------------------------------------
 
 The drawn core of section 1.20 gave every net a Metal5 track in a channel
 below its row, joined from row to row by Metal4 spines, and its long
@@ -1030,19 +1032,52 @@ The failures met on the way were as follows.
 * The top-plate via pad sat 0.3 um from the bottom plate and added 0.22 fF
   a unit. It moved 2.8 um away and shrank to 0.82 um.
 
-Quiet settling hardly moved: 192.5 ns with the new int1_sc and the old
-ota1, and 194.2 ns with the new ota1 and the old int1_sc (int1_settle at
-tt, merged extraction, ``signoff sim``; fast 70.7 and 67.9 ns). With
-int1_sc from its schematic the extracted ota1 settles in 103.1 ns (new)
-and 104.6 ns (old), and with every coupling between signal nets of the
-extracted int1_sc moved to ground, the total capacitance of each net kept,
-in 111.7 ns (scratch netlists). Moving one group alone (outputs and
-chopper outputs, summing nodes with the Cs top plates and OTA inputs,
-VCMI, or the clocks) left it at 192.4 to 192.7 ns. The couplings that set
-the quiet settling are therefore those of the nets still on channel
-tracks in int1_sc, such as OUTP to OUTN (56 fF) and SUMP to SUMN (20 fF)
-on adjacent tracks, and signoff/pending lists the item as
-int1-coupling-settle.
+Quiet settling read about 192 ns with either cell redrawn (int1_settle
+at tt, merged extraction). That reading was the time of the deck's input
+edge, not the integrator's settling (section 1.42).
+
+1.42 Quiet settling read on the input's edge (int1_settle)
+----------------------------------------------------------
+
+The extracted core read settle_quiet 191.9 to 192.8 ns against about
+104 ns on the schematic, and section 1.41 put it down to the couplings of
+the int1_sc nets still on channel tracks. The cause was the deck: vinp
+and vinn stepped by 0.3 V a side at 1.25, 2.25 and 3.25 periods after the
+reset's release, a quarter period into p2 (195 ns into the quiet p2 and
+49 ns into the fast one). Through the extracted wiring the edge kicked x1
+by more than the 0.24 mV band while p2 was being measured, and the last
+entry into the band came just after it. x1 itself was within 0.05 mV of
+its end-of-p2 value from 130 ns on. Grounding every coupling of int1_sc
+had brought the reading to 111.7 ns because it also removed the kick.
+
+Fix: the input steps at 1.55, 2.55 and 3.55 periods, early in p1 beside
+y and before the sample is taken. The same deck then read 111.02 ns quiet
+and 67.51 ns fast at tt (``signoff sim``, merged extraction, the OTA of
+commit 66b160d). The CI figures are in the README.
+
+1.43 Gain of the first OTA at 1.08 V and 85 C with ss and tt transistors
+------------------------------------------------------------------------
+
+signoff/crossings.toml ran ota1_gain at 1.08 V and 85 C with ff
+transistors only, and the five attempts of section 2.4 were judged there.
+The same deck at ss (res/cap wcs) read 48.80 dB fast and 54.56 dB quiet,
+and at tt 50.53 and 55.33 dB, against 55, and no list named them. The
+crossings now run ss_hot_low and tt_hot_low as well, and signoff/core.toml
+judges the extracted ota1's gain and phase margin at tt, ss and ff at
+1.08 V and 85 C in every CI run. The circuit change is attempt 6 of
+section 2.4.
+
+1.44 Time step too small in int1_gain after the headroom change
+---------------------------------------------------------------
+
+The CI run of commit 3c394a7 (ota1 with 3 um level shifters) stopped the
+quiet run of int1_gain at tt at 18.58 us, in the reset, with a time step
+too small reported at the bench's VCM, and gain_error_pct and leak_error
+had no value at tt. The deck keeps the 2 ns step limit of section 1.33.
+With 4 um level shifters (commit 61ba387) the same run went through
+(``signoff sim``, merged extraction: 0.1609% and -0.000792). As in
+section 1.11, one passing run proves little, and the cause was not found;
+the stopped state is no longer the design, so no regression run keeps it.
 
 2 Attempts at missed limits
 ===========================
@@ -1141,14 +1176,16 @@ their saturation voltage, which the output swing cannot spare (section
 aim is therefore not reachable by resizing the sinks and sources alone,
 and signoff/pending lists it (ota1-noise-share).
 
-2.4 Gain of the first OTA at ff, 85 C and 1.08 V (ota1_gain.gain_fast_db)
---------------------------------------------------------------------------
+2.4 Gain of the first OTA at 1.08 V and 85 C (ota1_gain.gain_fast_db)
+---------------------------------------------------------------------
 
 The least DC gain over the +-0.4 V output swing must be at least 55 dB.
-At the ff_hot_low crossing it is 51.4 dB in the fast mode and 55.5 dB in
-the quiet mode (section 1.21). Each attempt below changed a copy of the
-ota1 netlist and ran a copy of the ota1_gain deck in ngspice (scratch
-decks, schematic); figures are fast / quiet at ff_hot_low unless named.
+At the ff_hot_low crossing it was 51.4 dB in the fast mode and 55.5 dB in
+the quiet mode (section 1.21), and at ss and tt at 1.08 V and 85 C 48.80
+/ 54.56 and 50.53 / 55.33 dB (section 1.43). Attempts 1 to 5 changed a
+copy of the ota1 netlist and ran a copy of the ota1_gain deck in ngspice
+(scratch decks, schematic); their figures are fast / quiet at ff_hot_low
+unless named.
 
 1. Booster level shifters MLSP and MLSN 2.5 um wide instead of 10 um,
    which lowers the fold node by about 70 mV: 53.90 / 57.69 dB; at ss
@@ -1165,19 +1202,55 @@ decks, schematic); figures are fast / quiet at ff_hot_low unless named.
 5. PMOS cascodes MCPP and MCPN twice as wide: 51.40 / 55.43 dB; with
    attempt 1: 53.46 / 57.47 dB.
 
-The best, attempt 1, leaves the fast mode 1.1 dB short and was not kept.
-Moving the fold node trades the low side against the high side: at 1.08 V
-and 85 C the cascoded folded stage needs about 0.38 V below and 0.356 V
-above a +-0.4 V differential swing about VCM (section 1.21), and only
-0.344 and 0.336 V are there. Either side can be won only by lower
-saturation voltages in the sources and sinks, that is a higher gm/ID at
-the same current, which raises their share of the white noise (section
-2.3), or by a lower swing, which the loop's x1 needs. The design is
-unchanged, and signoff/pending lists the row with its figure
-(ota1-gain-ff-hot-low). The crossings are outside CI.
+6. The sources at two thirds of the current density, and narrower level
+   shifters as in attempt 1. The operating point of the old design at ss,
+   85 C and 1.08 V, at the -0.4 V end of the swing, had the fold node at
+   0.31 V, 90 mV over the sink's saturation voltage, and left the NMOS
+   cascode 30 mV and the PMOS cascode 0.10 V against 0.15 V. Scratch
+   sweeps of the schematic over tt, ss and ff at 1.08 and 1.32 V and -40
+   and 85 C (15 crossings a variant) gave, worst of all crossings and
+   both modes: sinks at half the density alone 47.77 dB, sources at half
+   the density alone 49.57, both with 3 um level shifters 57.64, sources
+   alone with them 57.43, and sources at two thirds with them 56.28 dB
+   once the fingers were widened as drawn. A higher VBPC (MBPC 1.8 um
+   wide) gave 57.77 dB but cost 1.0 dB of gain at the ss corner, where
+   leak_error (-0.00090 against -0.001) follows the gain, and wider NMOS
+   cascodes gave 0.2 dB; neither was kept. Kept: the bias bank's PMOS
+   unit 9 um wide instead of 6 and every VBP device of bias, ota1 and
+   ota2 1.5 times as wide. The level shifters traded gain when hot
+   against speed when cold: at 3 um the fold node fell to 0.14 V at ss
+   and -40 C, where the sinks leave saturation, and the fast p2 loop
+   crossed over at 57.3 MHz there against 63.2 at 4 um and 67.4 at 6 um
+   (ota1_loop, ``signoff sim``, schematic). int1_settle on the
+   schematic read 55.3 / 130.7 ns fast / quiet at ss with 3 um, 53.9 /
+   124.0 with 4 um and 53.0 / 99.9 with the old 10 um, and 70.4, 69.5 and
+   68.7 ns fast at ss, 1.32 V and 85 C (res/cap wcs); the worst gain
+   went from 56.28 dB at 3 um to 56.15 at 4 um, 55.58 at 5 um and 54.73
+   at 6 um. MLSP and MLSN are 4 um wide. On the extracted ota1 (signoff
+   run of signoff/core.toml) the least gain is 56.34 / 60.20 dB at tt,
+   56.15 / 60.16 at ss (wcs) and 56.63 / 59.95 at ff (bcs), all at 1.08 V
+   and 85 C: met.
+
+The headroom was won by saturation voltage, as the analysis of attempts 1
+to 5 asked: the sources' gm/ID rose from 10 to 12, and the fold node sits
+about 40 mV lower, 0.21 V at tt, 0.27 V at 85 C and 0.16 V at ss and
+-40 C, where the gain is 68.37 / 72.15 dB. The fold node follows
+temperature by about +1 mV/K (section 1.21) while the sinks' saturation
+voltage hardly moves, so one level shift cannot serve both ends of the
+range with room to spare; a booster reference that tracks the sinks
+would. An MLSP in strong inversion, tried here at 1 by 4, 1 by 8, 0.5 by
+4 and 2 by 6 um, brought the worst gain down to 25 dB or less with the
+present MAP. The extracted first integrator settles the fast step in 76.72 ns
+at ss, 1.32 V and 85 C with res/cap wcs (int1_settle, merged extraction,
+``signoff sim``; 78.29 ns with 3 um level shifters) against 80. Referred
+to the step's final value, with the clock slowed fourfold so that the
+final value shows (a scratch copy of the deck), the same step takes
+81.78 ns, against 80.38 with the old ota1 and 82.92 with 3 um level
+shifters: by that reading the corner misses 80 ns with either OTA. The
+corner is outside CI and the crossings.
 
 2.5 Input-to-DAC ratio of the first integrator (int1_gain.gain_error_pct)
---------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 The row holds the ratio of the input gain to the DAC gain, fitted on x1
 read at the end of p1, within 0.2% of 1 in both modes. Each attempt below
@@ -1285,12 +1358,15 @@ The attempts are as follows.
    82 minutes (4751 s of spec, 582 ngspice CPU-minutes). signoff still
    starts the locked rows first, so modulator_tt started 31 minutes and
    int1_gain and mode_switch 49 minutes into the spec section.
+   The CI run of commit 61ba387 took 74 minutes (4282 s of spec, 493
+   ngspice CPU-minutes, 444 of them in the eight whole-circuit and int1
+   benches), the shortest so far.
 
 Eight 48-clock fast runs side by side cost 6.9 to 7.3 CPU-s a clock,
 against 6.4 for six side by side and 5.7 for a run alone, and a clock
 after the reset costs more than one during it (the modulator_tt runs of
 the CI run took 9.5 CPU-s a clock). The locked rows hold about 3,300
-clocks of the whole circuit or of int1 with clkgen, which take 450 to 520
+clocks of the whole circuit or of int1 with clkgen, which take 440 to 520
 CPU-minutes on a loaded machine, so the spec section cannot end in less
 than 55 to 65 minutes on eight cores. A 30-minute run would need about
 3 CPU-s a clock under full load, which no tolerance that keeps the runs

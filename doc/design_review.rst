@@ -2,9 +2,9 @@
 .. design_review.rst   review findings and the runs that cover them
 .. ------------------------------------------------------------------------------
 
-==================================
+===================================
 speedswitch-modulator design review
-==================================
+===================================
 
 1 Scope
 =======
@@ -366,14 +366,16 @@ listed in the following table, serious ones first.
        (int1_caps, extraction): P and N within 0.014% at every corner, met;
        the sides 9.75%, 8.91% and 10.77% over their drawn value at tt, ss
        and ff against 10%, pending after three recorded attempts (design
-       notes, section 2.8). Quiet settling stays near 192 ns against 104 ns
-       on the schematic; signoff/pending lists int1-coupling-settle.
+       notes, section 2.8). int1_settle, merged, CI run of commit 61ba387:
+       settle_quiet 112.2 to 140.2 ns against 320, met.
    * - E6
-     - ota1 gain at ff, 85 C, 1.08 V is 51.4 dB in the fast mode against 55.
+     - ota1 gain at 1.08 V, 85 C: 48.8 dB (ss), 50.5 (tt), 51.4 (ff)
+       against 55.
      - minor
-     - Open, with five recorded attempts (design notes, section 2.4).
-     - Open. ``make crossings``; signoff/pending lists
-       ota1-gain-ff-hot-low.
+     - Sources at lower density, lower fold node (design notes, section
+       2.4).
+     - signoff/core.toml, extracted, at the three hot low-supply corners:
+       56.28 dB at worst, met.
    * - E7
      - .ci/run started both sign-off runs on all cores, sixteen
        simulations on eight.
