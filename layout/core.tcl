@@ -383,6 +383,13 @@ proc row {groups {gap ""} {centre ""}} {
     set cursor [channel [expr {$base - $margin - $channel_gap}]]
 }
 
+# Tap diffusion under Metal1 with a contact inset by 0.15
+proc band {diff contact x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+
 # Tap ring outside the box, tied to its net by a riser at the lower left
 proc ring {tap net x1 y1 x2 y2} {
     global ring_width
@@ -401,10 +408,7 @@ proc ring {tap net x1 y1 x2 y2} {
     }
     foreach band [list [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
                        [list $ox1 $oy1 $x1 $oy2] [list $x2 $oy1 $ox2 $oy2]] {
-        lassign $band bx1 by1 bx2 by2
-        rect $diff $bx1 $by1 $bx2 $by2
-        rect metal1 $bx1 $by1 $bx2 $by2
-        rect $contact [expr {$bx1 + 0.15}] [expr {$by1 + 0.15}] [expr {$bx2 - 0.15}] [expr {$by2 - 0.15}]
+        band $diff $contact {*}$band
     }
     riser $net [expr {$ox1 + 0.6}] [expr {($oy1 + $y1) / 2.0}] 1
 }
@@ -761,9 +765,7 @@ proc ota1 {} {
     lines [list [list 0 1 $tails {}]] {{TAIL 0 0} {VDDA 1} {VBP 1} {PFAST 1}} $taken
     lassign [footprint MTAIL1A] x1 y1 x2 y2
     set half [expr {$ring_width / 2.0}]
-    rect nsd $x1 [expr {$tap_y - $half}] $x2 [expr {$tap_y + $half}]
-    rect metal1 $x1 [expr {$tap_y - $half}] $x2 [expr {$tap_y + $half}]
-    rect nsc [expr {$x1 + 0.15}] [expr {$tap_y - $half + 0.15}] [expr {$x2 - 0.15}] [expr {$tap_y + $half - 0.15}]
+    band nsd nsc $x1 [expr {$tap_y - $half}] $x2 [expr {$tap_y + $half}]
     stack [lindex $line(VDDA) end] $tap_y 1
 
     # Pair: tail, dummies and well on one Metal5 bar under the gate row
