@@ -52,7 +52,7 @@ $(VENV)/ready:
 # signoff sim also judges the bench's agreement row, which waits for the
 # calibrated model (signoff/pending) and fails until then, so the job passes
 # on its own row, modulator_$(MODE), and fails unless that row is met.
-modulator: netlist venv core-layout
+modulator: netlist model venv core-layout
 	@mkdir -p build/signoff
 	-signoff sim $(CONFIG) agree_$(MODE) --corner $(CORNER) --out build/signoff/make_modulator \
 	    > build/signoff/make_modulator.log 2>&1
