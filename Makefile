@@ -49,9 +49,9 @@ $(VENV)/ready:
 
 # The agree benches run the whole modulator at +50% input and print its level.
 # They take ota1 and int1_sc from the merged extraction that core-layout writes.
-# signoff sim also judges the bench's agreement row, which waits for the
-# calibrated model (signoff/pending) and fails until then, so the job passes
-# on its own row, modulator_$(MODE), and fails unless that row is met.
+# The bench also runs the model beside the circuit for its agreement row;
+# the job passes on its own row, modulator_$(MODE), and fails unless that
+# row is met.
 modulator: netlist model venv core-layout
 	@mkdir -p build/signoff
 	-signoff sim $(CONFIG) agree_$(MODE) --corner $(CORNER) --out build/signoff/make_modulator \

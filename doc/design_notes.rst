@@ -1079,6 +1079,30 @@ With 4 um level shifters (commit 61ba387) the same run went through
 section 1.11, one passing run proves little, and the cause was not found;
 the stopped state is no longer the design, so no regression run keeps it.
 
+1.45 Tail fingers too far from a well tie (LU.a)
+------------------------------------------------
+
+With the tails 1.5 times as wide (section 2.4) the column of the four tail
+devices grew taller, and the kit's DRC reported two places of P+ diffusion
+more than 20 um from an n-tap (LU.a, at x = 0 and y = -24.8 and -21.0 um),
+in the middle of the column, which the VDDA ring reaches only at its ends.
+Fix: the column is placed in two halves with an n-tap bar between them,
+tied to the tails' VDDA line by a via stack (layout/core.tcl). DRC and
+LVS pass (signoff run of signoff/core.toml).
+
+1.46 make modulator on a fresh clone without the model
+------------------------------------------------------
+
+``make modulator CORNER=ss MODE=fast``, run as the README gives it on a
+clean clone with an empty HOME, stopped at once: agree_fast found no
+build/model/Vmodel_tb. The target built the netlists, the venv and the
+core, but not the model that the agree bench runs beside the circuit.
+.ci/run builds the model itself before its sign-off runs, so CI never
+showed it. Fix: the target lists model among its prerequisites (commit
+15a8250). On a clean clone with an empty HOME it then read modulator_fast
+0.0673% FS at ss (merged extraction, as in the CI run of commit 61ba387),
+and ``make test`` passed.
+
 2 Attempts at missed limits
 ===========================
 

@@ -375,7 +375,7 @@ listed in the following table, serious ones first.
      - Sources at lower density, lower fold node (design notes, section
        2.4).
      - signoff/core.toml, extracted, at the three hot low-supply corners:
-       56.28 dB at worst, met.
+       56.15 dB at worst (CI run of commit 61ba387), met.
    * - E7
      - .ci/run started both sign-off runs on all cores, sixteen
        simulations on eight.

@@ -169,4 +169,4 @@ The CI run of commit 61ba387 (clean clone, empty HOME, 8 cores) took 74 min of w
 
 ## 7 Open items
 
-signoff/pending lists every row that is not met yet, with its figure: the resonator units against their drawn value at ff (10.77% against 10, three recorded attempts), the decimator's KLayout density rules, the share of the input pair in the noise, the fast step's settling referred to its final value at ss, 1.32 V and 85 C (81.78 ns against 80 with the clock slowed fourfold, a reading and a corner outside CI; int1_settle reads 76.72 ns there), the CI time (ci-time), and the planted MODE swap of ota1, which the model does not catch (design notes, section 1.39).
+signoff/pending lists every row that is not met yet, with its figure: the resonator units against their drawn value at ff (10.77% against 10, three recorded attempts), the decimator's KLayout density rules, the share of the input pair in the noise, the fast step's settling referred to its final value at ss, 1.32 V and 85 C (81.78 ns against 80 with the clock slowed fourfold, a reading and a corner outside CI; int1_settle reads 76.72 ns there; both `signoff sim` on the merged extraction, design notes, section 2.4), the CI time (ci-time), and the planted MODE swap of ota1, which the model does not catch (design notes, section 1.39).
