@@ -1103,6 +1103,23 @@ showed it. Fix: the target lists model among its prerequisites (commit
 0.0673% FS at ss (merged extraction, as in the CI run of commit 61ba387),
 and ``make test`` passed.
 
+1.47 Fast settling hidden by the end of p2 when hot
+---------------------------------------------------
+
+int1_settle refers the error to x1 at the end of the real p2, so a tail of
+the step still unsettled there does not count, and no configuration ran
+settling at 85 C with ss or tt transistors. Referred to the final value,
+with the clock slowed fourfold (int1_settle_final, ``signoff sim`` of
+signoff/core.toml on the circuit of commit 61ba387), the fast
+step took 81.73 ns at ss (res/cap wcs), 1.32 V and 85 C and 80.80 ns at
+1.08 V, against 80, while int1_settle read 76.72 ns at the first of them.
+tt read 79.95 and 78.69 ns and ff 78.14 ns. The merged extraction gave
+the same (81.75 and 79.99 ns at ss and tt, 1.32 V), and so did a copy
+held in reset for 24 slowed clocks instead of 8 (81.78 and 80.02 ns).
+Fix: signoff/core.toml runs int1_settle_final at tt and ss at both ends of
+the supply at 85 C and at ff in every CI run, and the NMOS cascodes of
+ota1 are shorter (section 2.9).
+
 2 Attempts at missed limits
 ===========================
 
@@ -1270,8 +1287,8 @@ at ss, 1.32 V and 85 C with res/cap wcs (int1_settle, merged extraction,
 to the step's final value, with the clock slowed fourfold so that the
 final value shows (a scratch copy of the deck), the same step takes
 81.78 ns, against 80.38 with the old ota1 and 82.92 with 3 um level
-shifters: by that reading the corner misses 80 ns with either OTA. The
-corner is outside CI and the crossings.
+shifters: by that reading the corner misses 80 ns with either OTA
+(section 2.9).
 
 2.5 Input-to-DAC ratio of the first integrator (int1_gain.gain_error_pct)
 -------------------------------------------------------------------------
@@ -1423,3 +1440,34 @@ every corner, and at ff, where the MIM is thinnest, it is 10.8% of the
 drawn value. Only larger units, or fewer units of the same total, would
 bring it under 10%, which is a change of the schematic. The row stays in signoff/pending with 10.77% at ff as its best
 figure.
+
+2.9 Fast settling to the final value when hot (int1_settle_final.settle_fast_final_ns)
+--------------------------------------------------------------------------------------
+
+The fast full-scale step must settle to 0.1% within 80 ns at every corner.
+Referred to its final value with the clock slowed fourfold, it took
+81.73 ns at ss (res/cap wcs), 1.32 V and 85 C, 80.80 ns at 1.08 V, and
+79.95 and 78.69 ns with tt transistors (section 1.47). The records below
+are ``signoff sim`` runs of int1_settle_final on a copy of the project
+with ota1 changed, schematic and layout, and extracted finger by finger,
+at ss, 85 C, 1.32 / 1.08 V.
+
+1. The boosters at twice the current, MAP and MAN 1 um wide and MAIP and
+   MAIN 24 um wide, so that the level shift keeps its voltage: 100.10 /
+   101.61 ns, worse. Not looked into further.
+2. The boosted NMOS cascodes MCNP and MCNN 0.5 um long instead of 1 um, at
+   the same 80 um width, which halves the gate area that each booster
+   drives: 60.48 / 61.15 ns. At tt the same step takes 59.57 / 59.65 ns
+   and at ff 58.75 ns at either supply. At -40 C it takes 44.53 to
+   47.47 ns over tt, ss and ff at 1.08 and 1.32 V (12 crossings,
+   a scratch configuration with the same deck).
+
+Record 2 is kept. The cascode's gm/ID goes from 20 to 23, and its lower
+saturation voltage leaves more room at the low supply: over the same 12
+crossings the least gain is 56.69 dB fast (ss, 1.08 V, 85 C) and
+60.08 dB quiet (ff, 1.08 V, 85 C), against 56.15 and 59.95 dB before. At
+the three corners the gain is 0.3 to 1.0 dB lower (69.94 / 73.12 dB at
+tt, 68.08 / 71.87 at ss and 70.65 / 71.26 at ff, fast / quiet), because
+the shorter cascode has less output resistance. The fast p1 phase margin
+rises from 70.7 to 76.2 degrees at ss (signoff run of signoff/core.toml
+on the copy). DRC and LVS pass.

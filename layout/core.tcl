@@ -676,7 +676,7 @@ proc ota1 {} {
         mos  MS${side}0     pmos  27u 1.5u  3 [list SRC$side VBP VDDA]
         mos  MCP${side}1    pmos  90u 0.5u  9 [list OUT$side PCFAST SRC$side]
         mos  MCP${side}0    pmos  30u 0.5u  3 [list OUT$side VBPC SRC$side]
-        mos  MCN$side       nmos  80u 1u    8 [list OUT$side BOOST$side FOLD$side]
+        mos  MCN$side       nmos  80u 0.5u  8 [list OUT$side BOOST$side FOLD$side]
         mos  MF${side}0     nmos  18u 3u    6 [list FOLD$side CTRL VSS]
         foreach part {A B C} {
             mos MF${side}1$part nmos 18u 3u 6 [list FOLD$side NFAST VSS]

@@ -75,12 +75,12 @@ C {lab_pin.sym} 1520 260 0 0 {name=l30 lab=PCFAST}
 C {lab_pin.sym} 1560 290 0 1 {name=l31 lab=OUTP}
 C {lab_pin.sym} 1560 260 0 1 {name=l32 lab=VDDA}
 T {three more legs} 1500 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MCNP l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MCNP l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 1 {name=l33 lab=OUTP}
 C {lab_pin.sym} 1080 520 0 0 {name=l34 lab=BOOSTP}
 C {lab_pin.sym} 1120 550 0 1 {name=l35 lab=FOLDP}
 C {lab_pin.sym} 1120 520 0 1 {name=l36 lab=VSS}
-T {60 uA fast, gm/ID 20, gate area slows the booster} 1060 580 0 0 0.2 0.2 {}
+T {60 uA fast, gm/ID 23, short for a light booster load} 1060 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 520 0 0 {name=MFP0 l=3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 490 0 1 {name=l37 lab=FOLDP}
 C {lab_pin.sym} 1520 520 0 0 {name=l38 lab=CTRL}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 3320 260 0 0 {name=l74 lab=PCFAST}
 C {lab_pin.sym} 3360 290 0 1 {name=l75 lab=OUTN}
 C {lab_pin.sym} 3360 260 0 1 {name=l76 lab=VDDA}
 T {three more legs} 3300 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 520 0 0 {name=MCNN l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 520 0 0 {name=MCNN l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 490 0 1 {name=l77 lab=OUTN}
 C {lab_pin.sym} 2880 520 0 0 {name=l78 lab=BOOSTN}
 C {lab_pin.sym} 2920 550 0 1 {name=l79 lab=FOLDN}
