@@ -106,10 +106,13 @@ extraction and the other blocks from their schematics. The drawn core's
 own rows (DRC, LVS and the extracted OTA) are in the README. The table's
 corners are tt (1.2 V, 27 °C), ss (1.08 V, -40 °C) and ff (1.32 V,
 85 °C). The first OTA has the least headroom at 1.08 V and 85 °C: there
-its least gain over the ±0.4 V differential swing is 56.15 dB in the fast
-mode and 59.95 dB in the quiet mode, worst of tt, ss and ff transistors,
-against 55 dB (extracted ota1, signoff/core.toml, CI run of commit
-61ba387).
+its least gain over the ±0.4 V differential swing is 56.69 dB in the fast
+mode and 60.08 dB in the quiet mode, worst of tt, ss and ff transistors,
+against 55 dB. The fast full-scale step is slowest at 85 °C. Referred to
+its final value, with the clock slowed fourfold, it settles to 0.1% within
+61.15 ns at worst with tt and ss transistors at 1.08 and 1.32 V and at
+ff, against 80 ns. Both figures come from the extracted core
+(signoff/core.toml, CI run of commit 9d551c0).
 
 .. include:: results.rst
 

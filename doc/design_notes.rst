@@ -1401,15 +1401,21 @@ The attempts are as follows.
    int1_gain and mode_switch 49 minutes into the spec section.
    The CI run of commit 61ba387 took 74 minutes (4282 s of spec, 493
    ngspice CPU-minutes, 444 of them in the eight whole-circuit and int1
-   benches), the shortest so far.
+   benches), the shortest so far. The CI run of commit 9d551c0 took
+   94 minutes (5501 s of spec, 685 ngspice CPU-minutes, 572 in the same
+   eight benches, and 28 in int1_settle_final beside them on one core).
+   The machine ran slower that day: int1_settle at ss took 929 s with
+   that commit's ota1 and 931 s with the ota1 of commit 61ba387, run side
+   by side, where no int1_settle run of the earlier CI run took more
+   than 9.8 CPU-min.
 
 Eight 48-clock fast runs side by side cost 6.9 to 7.3 CPU-s a clock,
 against 6.4 for six side by side and 5.7 for a run alone, and a clock
 after the reset costs more than one during it (the modulator_tt runs of
 the CI run took 9.5 CPU-s a clock). The locked rows hold about 3,300
-clocks of the whole circuit or of int1 with clkgen, which take 440 to 520
+clocks of the whole circuit or of int1 with clkgen, which take 440 to 730
 CPU-minutes on a loaded machine, so the spec section cannot end in less
-than 55 to 65 minutes on eight cores. A 30-minute run would need about
+than 55 to 90 minutes on eight cores. A 30-minute run would need about
 3 CPU-s a clock under full load, which no tolerance that keeps the runs
 going gives. The aim is out of reach on this machine, and ci-time stays
 in signoff/pending with its best figure.
@@ -1471,3 +1477,10 @@ tt, 68.08 / 71.87 at ss and 70.65 / 71.26 at ff, fast / quiet), because
 the shorter cascode has less output resistance. The fast p1 phase margin
 rises from 70.7 to 76.2 degrees at ss (signoff run of signoff/core.toml
 on the copy). DRC and LVS pass.
+
+In the CI run of commit 9d551c0 (clean clone, empty HOME, 8 cores) the
+row read 58.75 to 61.15 ns at the five corners of signoff/core.toml, the
+same as the runs above, and int1_settle read settle_fast 53.47, 47.68 and
+59.09 ns and settle_quiet 93.83, 129.98 and 88.94 ns at tt, ss and ff
+(merged extraction), against 70.48, 64.98 and 74.24 and 112.18, 140.22
+and 117.33 ns before.

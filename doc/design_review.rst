@@ -294,7 +294,7 @@ others from the schematic.
 =========================================================
 
 The circuit with its chopped, reset and drawn first integrator was
-reviewed by reading and by runs of its own (E1 to E7). The findings are
+reviewed by reading and by runs of its own (E1 to E8). The findings are
 listed in the following table, serious ones first.
 
 .. list-table::
@@ -366,8 +366,8 @@ listed in the following table, serious ones first.
        (int1_caps, extraction): P and N within 0.014% at every corner, met;
        the sides 9.75%, 8.91% and 10.77% over their drawn value at tt, ss
        and ff against 10%, pending after three recorded attempts (design
-       notes, section 2.8). int1_settle, merged, CI run of commit 61ba387:
-       settle_quiet 112.2 to 140.2 ns against 320, met.
+       notes, section 2.8). int1_settle, merged, CI run of commit 9d551c0:
+       settle_quiet 88.9 to 130.0 ns against 320, met.
    * - E6
      - ota1 gain at 1.08 V, 85 C: 48.8 dB (ss), 50.5 (tt), 51.4 (ff)
        against 55.
@@ -375,7 +375,7 @@ listed in the following table, serious ones first.
      - Sources at lower density, lower fold node (design notes, section
        2.4).
      - signoff/core.toml, extracted, at the three hot low-supply corners:
-       56.15 dB at worst (CI run of commit 61ba387), met.
+       56.69 dB at worst (CI run of commit 9d551c0), met.
    * - E7
      - .ci/run started both sign-off runs on all cores, sixteen
        simulations on eight.
@@ -386,3 +386,9 @@ listed in the following table, serious ones first.
        core in 172 s of spec while signoff/modulator.toml took 3119 s on
        seven; the whole run took 53.2 min against the 30-minute aim
        (README, section 6, with the analysis).
+   * - E8
+     - Fast step against its final value: 81.7 ns at ss, 1.32 V, 85 C.
+     - minor
+     - NMOS cascodes 0.5 um long (design notes, section 2.9).
+     - int1_settle_final, signoff/core.toml, five hot corners: 61.15 ns at
+       worst (CI run of commit 9d551c0), met.

@@ -187,7 +187,7 @@ def dc_transfer(model, source, points, out):
     axes.set_ylabel("Error (% of 1.2 V span)")
     axes.set_title(f"DC transfer, model with {source}, seed {SEED}, {DC_CLOCKS} clocks\n"
                    "Points: transistor level, ota1 and int1_sc merged extraction, "
-                   "CI run of 61ba387", fontsize=9)
+                   "CI run of 9d551c0", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="best", fontsize=7, ncol=2)
     save(figure, out / "dc_transfer.png")

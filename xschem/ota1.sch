@@ -111,7 +111,7 @@ C {lab_pin.sym} 2020 230 0 1 {name=l53 lab=BOOSTP}
 C {lab_pin.sym} 1980 260 0 0 {name=l54 lab=SHIFTP}
 C {lab_pin.sym} 2020 290 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 2020 260 0 1 {name=l56 lab=VSS}
-T {strong inversion, fold node 0.21 V at tt} 1960 320 0 0 0.2 0.2 {}
+T {strong inversion, fold node 0.20 V at tt} 1960 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 260 0 0 {name=MAIP l=5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 230 0 1 {name=l57 lab=VDDA}
 C {lab_pin.sym} 2420 260 0 0 {name=l58 lab=VBP}

@@ -16,16 +16,16 @@ CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CIX CIS, CH
 
 ## 1 Results
 
-The figures below are from the CI run of commit 61ba387 (.ci/run on a clean clone with an empty HOME, 2026-12-25, 8 cores, 74 min), called the CI run below: SIGNOFF OPEN (only int1_resonator, in signoff/pending, failed) for signoff/core.toml and SIGNOFF OPEN for signoff/modulator.toml, where only signoff/pending items failed. Each figure says where ota1 and int1_sc came from: "merged" is the capacitance-only extraction of the drawn cells with parallel fingers merged, which every bench of signoff/modulator.toml takes, and "extracted" the finger-by-finger extraction that signoff/core.toml takes. The other blocks are always schematics. doc/results.rst gives every row at every corner.
+The figures below are from the CI run of commit 9d551c0 (.ci/run on a clean clone with an empty HOME, 2026-12-25, 8 cores, 94 min), called the CI run below: SIGNOFF OPEN (only int1_resonator, in signoff/pending, failed) for signoff/core.toml and SIGNOFF OPEN for signoff/modulator.toml, where only signoff/pending items failed. Each figure says where ota1 and int1_sc came from: "merged" is the capacitance-only extraction of the drawn cells with parallel fingers merged, which every bench of signoff/modulator.toml takes, and "extracted" the finger-by-finger extraction that signoff/core.toml takes. The other blocks are always schematics. doc/results.rst gives every row at every corner.
 
 The headline rows come from the calibrated model, which takes its parameters from block decks run at the same corner inside its own bench, and from the decimator's benches. They are given in the following table.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| sndr_quiet (stretch 81 dB, met) | at least 78 dB | 82.74 | 83.46 | 81.52 | model, sndr_model, -6 dBFS, noise from .noise (estimate) |
-| sndr_fast | at least 70 dB | 72.68 | 73.09 | 71.99 | model, sndr_model |
-| dc_level_quiet / dc_level_fast, worst of 20 samples | at most 2% FS | 0.023 / 0.058 | 0.024 / 0.058 | 0.024 / 0.055 | model, dc_model, untrimmed, 0 and ±50% |
-| agreement_quiet / agreement_fast | at most 1% FS | 0.029 / 0.030 | 0.020 / 0.028 | 0.049 / 0.031 | model against the transistors at +50%, agree_quiet and agree_fast |
+| sndr_quiet (stretch 81 dB, met) | at least 78 dB | 82.67 | 83.52 | 81.33 | model, sndr_model, -6 dBFS, noise from .noise (estimate) |
+| sndr_fast | at least 70 dB | 72.30 | 73.05 | 72.20 | model, sndr_model |
+| dc_level_quiet / dc_level_fast, worst of 20 samples | at most 2% FS | 0.024 / 0.058 | 0.024 / 0.062 | 0.024 / 0.058 | model, dc_model, untrimmed, 0 and ±50% |
+| agreement_quiet / agreement_fast | at most 1% FS | 0.027 / 0.030 | 0.020 / 0.043 | 0.050 / 0.028 | model against the transistors at +50%, agree_quiet and agree_fast |
 | decim_bench, decim_reset | 0 | 0 failures, 0 unknowns | | | RTL, Verilator bench on the model and Icarus reset test |
 | decim_setup / decim_hold | at least 0 ns | 152.78 / 0.103 | | | routed decimator, worst of slow and fast with 5% derate |
 | decim_route | 0 violations | 11, not met | | | 0 detailed-route; whole-chip density and fill rules of the kit's KLayout deck, pending (design notes, section 2.6) |
@@ -34,38 +34,39 @@ The block rows are given in the following table.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| noise_quiet (.noise estimate) | at most 20 µVrms | 17.66 | ff | merged (14.86 at tt, 12.52 at ss) |
+| noise_quiet (.noise estimate) | at most 20 µVrms | 17.93 | ff | merged (15.13 at tt, 12.80 at ss) |
 | flicker_quiet (.noise estimate, chopped) | at most 5 µVrms | 1.49 | ff | merged |
-| ota_gain_fast / quiet | at least 55 dB | 56.15 / 59.95 | ss / ff at 1.08 V, 85 C | extracted, signoff/core.toml, tt, ss and ff transistors at 1.08 V and 85 C as well as the three corners (68.37 / 72.15 at the ss corner) |
-| ota_pm_fast / quiet (p2) | at least 60 deg | 84.0 / 83.6 | ff | extracted, signoff/core.toml |
-| ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 70.7 / 75.7 | ss | extracted, signoff/core.toml |
-| cm_pm_ota1 | at least 45 deg | 76.3 | ss | extracted, signoff/core.toml |
-| settle_fast | at most 80 ns | 74.2 | ff | merged, int1_settle (65.0 to 74.2) |
-| settle_quiet | at most 320 ns | 140.2 | ss | merged, int1_settle (112.2 to 140.2) |
+| ota_gain_fast / quiet | at least 55 dB | 56.69 / 60.08 | ss / ff at 1.08 V, 85 C | extracted, signoff/core.toml, tt, ss and ff transistors at 1.08 V and 85 C as well as the three corners (68.08 / 71.87 at the ss corner) |
+| ota_pm_fast / quiet (p2) | at least 60 deg | 88.4 / 85.5 | ff | extracted, signoff/core.toml |
+| ota_pm_fast_p1 / quiet_p1 | at least 60 deg | 76.2 / 79.0 | ss | extracted, signoff/core.toml |
+| cm_pm_ota1 | at least 45 deg | 78.0 | ss | extracted, signoff/core.toml |
+| settle_fast | at most 80 ns | 59.1 | ff | merged, int1_settle (47.7 to 59.1) |
+| settle_quiet | at most 320 ns | 130.0 | ss | merged, int1_settle (88.9 to 130.0) |
+| settle_fast_final (project row) | at most 80 ns | 61.15 | ss at 1.08 V, 85 C | extracted, signoff/core.toml, int1_settle_final: the fast step against its final value with the clock slowed fourfold, tt and ss at 1.08 and 1.32 V and 85 C and ff (58.75 to 61.15) |
 | int1_cs_ci_ratio | at most 1% | 0.106 | ff | extracted, signoff/core.toml |
 | int1_resonator (project row) | at most 10% | 10.77, not met | ff | extracted, signoff/core.toml (9.75 at tt, 8.91 at ss); pending, design notes, section 2.8 |
 | int1_resonator_match (project row) | at most 2% | 0.014 | ff | extracted, signoff/core.toml |
 | comparator_offset (20 samples) | at most 20 mV | 10.25 | ff | schematic |
-| ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00011 | ss | merged |
+| ota1_offset_residual (20 samples) | at most 2.4 mV | 0.00010 | ff | merged |
 | clock_gap / clock_gap_max | 1 to 3 ns | 1.676 / 2.467 | ff / ss | schematic |
 | clock_lead / clock_lead_max | 0.5 to 1 ns | 0.655 / 0.830 | ff / ss | schematic |
 | clock_chop, clock_chop_order, clock_chop_gap (project rows) | at least 0 ns | 0.333, 0.250, 0.056 | ff | schematic |
-| leak_error (project row, int1_gain) | within ±0.001 | -0.00087 | ss | merged (-0.00079 at tt, -0.00065 at ff) |
-| gain_error_pct (project row, int1_gain) | within ±0.2% | 0.161 | tt | merged (0.149 at ss, 0.145 at ff) |
+| leak_error (project row, int1_gain) | within ±0.001 | -0.00086 | ss | merged (-0.00079 at tt, -0.00066 at ff) |
+| gain_error_pct (project row, int1_gain) | within ±0.2% | 0.156 | tt | merged (0.140 at ss, 0.133 at ff) |
 
-The drawn core passes the kit's DRC and netgen LVS in signoff/core.toml. ota1 takes 15,288 µm² and int1_sc 35,569 µm². The resonator units stand in slices with their switches and read 11.86 fF a side at tt against 10.81 fF drawn, and int1_gain fits g at 0.0024 in the fast mode at tt against 0.002 (`signoff sim`, merged, design notes, section 2.5).
+The drawn core passes the kit's DRC and netgen LVS in signoff/core.toml. ota1 takes 15,288 µm² and int1_sc 35,569 µm². The resonator units stand in slices with their switches and read 11.86 fF a side at tt against 10.81 fF drawn, and int1_gain fits g at 0.0024 in the fast mode at tt against 0.002 (CI run, merged, design notes, section 2.5).
 
 The whole-circuit rows are given in the following table. DC levels are read as the specification reads them, a sinc3 of 54 (160 bits) after 32 decisions dropped from the reset's release.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | startup | at most 16 clocks | 5 at every corner | merged |
-| startup_sum | at most 20 mV | 19.33 at ff (13.23 at tt, 10.76 at ss) | merged |
-| mode_switch_settle (project row) | at most 9 us | 3.90 at ss (2.73 at tt, 2.54 at ff) | merged |
+| startup_sum | at most 20 mV | 19.34 at ff (13.23 at tt, 10.76 at ss) | merged |
+| mode_switch_settle (project row) | at most 9 us | 3.71 at ss (2.93 at tt, 2.73 at ff) | merged |
 | power_fast / power_quiet | at most 0.6 / 0.2 mW | 0.457 / 0.164 at tt | merged |
-| modulator_fast | at most 2% FS | 0.079 at ff (0.079 at tt, 0.067 at ss): 299.06, 299.19 and 299.05 mV | merged, agree_fast, +50% input |
-| modulator_quiet | at most 2% FS | 0.057 at ff (0.037 at tt, 0.034 at ss): 299.56, 299.59 and 299.31 mV | merged, agree_quiet, +50% input |
-| modulator_tt | at most 2% FS | 0.034 at tt: -0.31 and -300.01 mV fast, -0.41 and -300.34 mV quiet | merged, modulator_tt, 0 and -50% input |
+| modulator_fast | at most 2% FS | 0.079 at ff (0.079 at tt, 0.079 at ss): 299.06, 299.06 and 299.05 mV | merged, agree_fast, +50% input |
+| modulator_quiet | at most 2% FS | 0.057 at ff (0.035 at tt, 0.035 at ss): 299.58, 299.58 and 299.31 mV | merged, agree_quiet, +50% input |
+| modulator_tt | at most 2% FS | 0.031 at tt: -0.29 and -300.01 mV fast, -0.37 and -300.32 mV quiet | merged, modulator_tt, 0 and -50% input |
 
 The DC levels at +50% lie within 0.08% FS of the input at every corner, what the ideal loop's window gives (design notes, section 1.29).
 
@@ -146,27 +147,29 @@ On a fresh machine the main job and the tests are run as follows. Each command b
 
 `make modulator` draws and extracts the core, runs agree_MODE at CORNER, and prints the DC level of the whole modulator at +50% input beside the model's; it passes when its row, modulator_fast or modulator_quiet, is met. `make profile CORNER=ff` runs the block decks of the model at that corner and writes build/params/ff.tcl, and `make sndr CORNER=ss MODE=quiet` runs the model from that file at -6 dBFS and prints its in-band SNDR, whose noise is the .noise estimate. `make decim` runs the decimator's Icarus reset test and Verilator bench (scripts/decim.tcl) and then the kit's stock OpenROAD flow on it (scripts/decim_flow.tcl, flow/sinc3/). `make core` draws the first integrator and signs it off. .ci/run installs the Debian packages, runs `make test` and then `signoff run` on signoff/core.toml and signoff/modulator.toml, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`. Outside CI, `make crossings` runs each block's shortest bench at the crossed corners, and `make regress` reruns the transients that once stopped on a time step too small.
 
-The CPU time of each bench is given in the following table. It comes from the CI run of commit 61ba387: scripts/cpu_watch.sh read the CPU time and working folder of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed). The runs of signoff/modulator.toml take ota1 and int1_sc from the merged extraction, and those of signoff/core.toml from the finger-by-finger extraction.
+The CPU time of each bench is given in the following table. It comes from the CI run of commit 9d551c0: scripts/cpu_watch.sh read the CPU time and working folder of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed). The runs of signoff/modulator.toml take ota1 and int1_sc from the merged extraction, and those of signoff/core.toml from the finger-by-finger extraction.
 
 | Configuration / bench | Runs | CPU-min, all runs | CPU-min, longest run |
 |---|---|---|---|
-| modulator / modulator_tt (0 and -50%, both modes, 217 clocks each) | 4 | 116.1 | 31.9 |
-| modulator / agree_quiet, whole modulator (+50%, 217 clocks) | 3 | 99.8 | 33.9 |
-| modulator / agree_fast, whole modulator (+50%, 217 clocks) | 3 | 79.4 | 26.7 |
-| modulator / int1_gain (73 clocks of each mode, int1 and int2 with clkgen) | 3 | 54.4 | 18.4 |
-| modulator / mode_switch (28 quiet and 62 fast clocks) | 3 | 35.2 | 11.8 |
-| modulator / startup (49 quiet clocks) | 3 | 22.7 | 8.0 |
-| modulator / int1_settle | 3 | 26.0 | 9.8 |
-| modulator / power (45 clocks of each mode in turn) | 1 | 10.3 | 10.3 |
-| modulator / dc_model, ota1_gain and ota1_offset decks (20 samples a corner) | 108 seen | 17.7 | 0.3 |
-| modulator / ota1_offset (20 samples a corner) | 46 seen | 6.7 | 0.3 |
-| modulator / comparator_decide, clkgen_phases | 3 each | 3.7, 2.4 | 1.4, 0.8 |
-| every other run, block decks of the model benches and the faults among them | | 18.5 | 0.6 |
+| modulator / agree_quiet, whole modulator (+50%, 217 clocks) | 3 | 141.1 | 47.9 |
+| modulator / modulator_tt (0 and -50%, both modes, 217 clocks each) | 4 | 132.1 | 35.9 |
+| modulator / agree_fast, whole modulator (+50%, 217 clocks) | 3 | 118.6 | 40.0 |
+| modulator / int1_gain (73 clocks of each mode, int1 and int2 with clkgen) | 3 | 58.1 | 19.8 |
+| modulator / mode_switch (28 quiet and 62 fast clocks) | 3 | 41.6 | 14.4 |
+| modulator / int1_settle | 3 | 40.2 | 14.2 |
+| modulator / startup (49 quiet clocks) | 3 | 23.5 | 7.8 |
+| modulator / power (45 clocks of each mode in turn) | 1 | 16.7 | 16.7 |
+| core / int1_settle_final (16 clocks at 1.28 MHz, fast mode) | 5 | 27.8 | 6.5 |
+| core / ota1_gain, ota1_loop | 8 each | 7.2, 4.8 | 1.1, 0.7 |
+| modulator / dc_model, ota1_gain and ota1_offset decks (20 samples a corner) | 113 seen | 31.2 | 0.6 |
+| modulator / ota1_offset (20 samples a corner) | 46 seen | 7.2 | 0.3 |
+| modulator / comparator_decide, clkgen_phases | 3 each | 4.6, 2.4 | 1.6, 0.8 |
+| every other run, block decks of the model benches and the faults among them | | 27.8 | 2.5 |
 
-The ngspice runs add up to 493 CPU-minutes, 444 of them in the eight benches that simulate the whole modulator or int1 with clkgen. A whole-modulator clock costs 5.7 CPU-s in the fast mode and 6.6 in the quiet mode at tt with ngspice alone, during and just after the reset (48-clock runs at 0%, design notes, section 1.31), but 7.4 to 9.4 CPU-s over a 217-clock run in the CI run, where every core is busy. At reltol 1e-3 a clock would cost about 3.7 CPU-s, but a 216-clock quiet run at ff stopped on a time step too small at both step limits (design notes, section 1.32), so every deck keeps 1e-4.
+The ngspice runs add up to 685 CPU-minutes, 572 of them in the eight benches that simulate the whole modulator or int1 with clkgen. A whole-modulator clock costs 5.7 CPU-s in the fast mode and 6.6 in the quiet mode at tt with ngspice alone, during and just after the reset (48-clock runs at 0%, design notes, section 1.31), but 9.9 to 13.2 CPU-s over a 217-clock run in the CI run, where every core is busy. At reltol 1e-3 a clock would cost about 3.7 CPU-s, but a 216-clock quiet run at ff stopped on a time step too small at both step limits (design notes, section 1.32), so every deck keeps 1e-4.
 
-The CI run of commit 61ba387 (clean clone, empty HOME, 8 cores) took 74 min of wall time, 4282 s of it in the spec section of signoff/modulator.toml on all eight cores while signoff/core.toml ran beside it on one core, and was green: SIGNOFF OPEN for both configurations, where only signoff/pending items failed. Up to three other ngspice runs shared the machine during its first 40 minutes. The CI run of commit 3c394a7 before it took 95 min with more runs beside it and failed: the quiet run of int1_gain at tt stopped on a time step too small (design notes, section 1.44). The CI run of commit e7d326e took 82 min. The 30-minute aim is out of reach on this machine: the locked rows hold about 3,300 clocks of the whole circuit or of int1 with clkgen, which cost 6.4 to 9.5 CPU-s each on a loaded machine, 440 to 520 CPU-minutes, so the spec section cannot end in less than 55 to 65 minutes on eight cores (design notes, section 2.7). signoff/pending lists it as ci-time.
+The CI run of commit 9d551c0 (clean clone, empty HOME, 8 cores) took 94 min of wall time, 5501 s of it in the spec section of signoff/modulator.toml on all eight cores while signoff/core.toml ran beside it on one core (3276 s of spec), and was green: SIGNOFF OPEN for both configurations, where only signoff/pending items failed. One other ngspice run shared the machine for its first two minutes. The CI run of commit 61ba387 took 74 min and 493 CPU-minutes, with the longer NMOS cascodes in ota1 and without int1_settle_final. The machine ran slower on the day of the later run: there int1_settle at ss took 931 s with the earlier ota1 and 929 s with the present one, run side by side, against at most 9.8 CPU-min for any int1_settle run of the earlier CI run, and startup at ff took 801 and 798 s. The 30-minute aim is out of reach on this machine: the locked rows hold about 3,300 clocks of the whole circuit or of int1 with clkgen, which cost 6.4 to 13.2 CPU-s each on a loaded machine, 440 to 730 CPU-minutes, so the spec section cannot end in less than 55 to 90 minutes on eight cores (design notes, section 2.7). signoff/pending lists it as ci-time.
 
 ## 7 Open items
 
-signoff/pending lists every row that is not met yet, with its figure: the resonator units against their drawn value at ff (10.77% against 10, three recorded attempts), the decimator's KLayout density rules, the share of the input pair in the noise, the fast step's settling referred to its final value at ss, 1.32 V and 85 C (81.78 ns against 80 with the clock slowed fourfold, a reading and a corner outside CI; int1_settle reads 76.72 ns there; both `signoff sim` on the merged extraction, design notes, section 2.4), the CI time (ci-time), and the planted MODE swap of ota1, which the model does not catch (design notes, section 1.39).
+signoff/pending lists every row that is not met yet, with its figure: the resonator units against their drawn value at ff (10.77% against 10, three recorded attempts), the decimator's KLayout density rules, the share of the input pair in the noise, the CI time (ci-time), and the planted MODE swap of ota1, which the model does not catch (design notes, section 1.39).
