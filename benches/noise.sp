@@ -11,6 +11,14 @@
 * the thermal band starts.
 .option rshunt=1e11
 
+* The four circuits below share one operating point, which each analysis
+* solves again. With ngspice's 100 Newton iterations it depended on the
+* order of the extracted wiring: at ss one order gave no operating point and
+* another took source stepping to a wrong one, with a 7 MHz p2 pole where
+* the others give 25 MHz. With 1000, dynamic gmin stepping ends on the same
+* point at every order tried (design notes, section 1.48).
+.option itl1=1000
+
 * ngspice has no periodic noise analysis, so each phase is frozen with its
 * switches on or off and its output noise integrated up to 10 GHz. p1 leaves
 * the noise sampled across Cs, p2 the noise held on Ci at its end. The

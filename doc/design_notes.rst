@@ -1120,6 +1120,35 @@ Fix: signoff/core.toml runs int1_settle_final at tt and ss at both ends of
 the supply at 85 C and at ff in every CI run, and the NMOS cascodes of
 ota1 are shorter (section 2.9).
 
+1.48 Operating point of the noise bench and the order of the extraction
+-----------------------------------------------------------------------
+
+Magic writes the wiring capacitors of ota1 and int1_sc, and the two nodes
+of each, in an order that changes from one extraction of the same layout
+to the next. The noise deck solves one operating point for its four
+circuits together, once for each analysis. On the extraction of one CI run
+of commit de88985 (clean clone, empty HOME) it failed at ss: gmin and
+source stepping failed, the transient operating point stopped on
+"timestep too small", and the noise rows and the model's profile gave no
+figure at ss, so sndr_quiet and sndr_fast failed there. Each of the four
+circuits alone converged (operating points run by hand on that
+extraction). On another extraction the same deck converged at ss, but in
+some analyses only through source stepping, onto a wrong point: a p2 pole
+of 6.98 MHz where tt and ff give 22.2 and 20.1 MHz, 18.68 uVrms of
+fast-mode noise and 1.025 uVrms of flicker. The CI run of commit 9d551c0
+read the same 18.68 and 1.025 uVrms at ss; earlier CI runs had read 1.19
+uVrms of flicker there. With an iteration limit (itl1) of 1000 instead of ngspice's
+100, dynamic gmin stepping ended on one point in every analysis, at every
+order tried: both extractions, the wiring sorted, and four seeded shuffles
+of it, each at tt, ss and ff (scratch runs of the noise deck). At ss that
+point gives 12.801, 20.674 and 1.189 uVrms and a p2 pole of 24.55 MHz;
+at tt and ff it gives the figures of both CI runs. Fix: the noise deck
+sets itl1 = 1000, and layout/fingers.awk writes the wiring sorted by node
+pair, each capacitor with its nodes in name order, so that one layout
+always gives one netlist (tests/test_extract_order.py). From the right
+point the model reads 72.46 dB fast and 83.55 dB quiet at ss (signoff sim
+of sndr_model), where the CI run of commit 9d551c0 read 73.05 and 83.52.
+
 2 Attempts at missed limits
 ===========================
 

@@ -123,7 +123,7 @@ Every leaf cell is an xschem schematic in xschem/, kept by hand with the reason 
 
 The schematic netlists are made by `make netlist` into build/netlist/. Cells that are not drawn carry junction areas and estimated wire loads: the kit's MOS model computes the source and drain areas of a pre-layout device from its width and finger count, and cap_cpara devices (model cparasitic) load every internal net with 1 fF a device terminal and at least 2 fF. Nets between cells get their loads in the SPICE levels.
 
-ota1 and int1_sc are drawn by layout/core.tcl and layout/int1_sc.tcl in Magic. In ota1 the input pair is one interdigitated device with dummies at both ends, in a well of its own between the two halves of the folded cascode, and each half stacks its current sources, cascodes and fold devices in a column whose nets run as straight Metal4 lines over the devices, so that the fold nodes and outputs stay short. In int1_sc each resonator unit stands in a slice of its own above its four switches, and Cs and Ci of both sides form one common-centroid array of twelve 1 pF units inside a ring of dummies. The CMFB and chopper devices of ota1, and the Cs and Ci switches, summing nodes and choppers of int1_sc, still join through Metal5 channel tracks. `make core` draws them and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, and ota1_gain, ota1_loop and int1_caps on the finger-by-finger extraction). `make core-layout` also writes an extraction of each cell with its parallel fingers merged, which signoff matches against the schematic, and every bench of signoff/modulator.toml, the whole-modulator benches among them, simulates ota1 and int1_sc from it, with the other blocks from their schematics (design notes, section 1.30). layout/core.png shows the two cells.
+ota1 and int1_sc are drawn by layout/core.tcl and layout/int1_sc.tcl in Magic. In ota1 the input pair is one interdigitated device with dummies at both ends, in a well of its own between the two halves of the folded cascode, and each half stacks its current sources, cascodes and fold devices in a column whose nets run as straight Metal4 lines over the devices, so that the fold nodes and outputs stay short. In int1_sc each resonator unit stands in a slice of its own above its four switches, and Cs and Ci of both sides form one common-centroid array of twelve 1 pF units inside a ring of dummies. The CMFB and chopper devices of ota1, and the Cs and Ci switches, summing nodes and choppers of int1_sc, still join through Metal5 channel tracks. `make core` draws them and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, and ota1_gain, ota1_loop and int1_caps on the finger-by-finger extraction). `make core-layout` also writes an extraction of each cell with its parallel fingers merged, which signoff matches against the schematic, and every bench of signoff/modulator.toml, the whole-modulator benches among them, simulates ota1 and int1_sc from it, with the other blocks from their schematics (design notes, section 1.30). layout/fingers.awk writes both extractions from Magic's, with each merged device's junction areas summed over its fingers and the wiring in a fixed order, so that one layout always gives one netlist (section 1.48). layout/core.png shows the two cells.
 
 ## 5 Sizing of the first OTA
 
