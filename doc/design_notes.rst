@@ -1148,6 +1148,11 @@ pair, each capacitor with its nodes in name order, so that one layout
 always gives one netlist (tests/test_extract_order.py). From the right
 point the model reads 72.46 dB fast and 83.55 dB quiet at ss (signoff sim
 of sndr_model), where the CI run of commit 9d551c0 read 73.05 and 83.52.
+The CI run of commit 784ad1a read the same at ss, with 1.189 uVrms of
+flicker and agreement_fast at 0.039% FS (0.043 before); every other row
+of signoff/modulator.toml read as in the CI run of commit 9d551c0 to the
+digits that doc/results.rst prints, but ota1_offset_residual at ss
+(4.46e-05 against 4.464e-05 mV).
 
 2 Attempts at missed limits
 ===========================
@@ -1430,13 +1435,17 @@ The attempts are as follows.
    int1_gain and mode_switch 49 minutes into the spec section.
    The CI run of commit 61ba387 took 74 minutes (4282 s of spec, 493
    ngspice CPU-minutes, 444 of them in the eight whole-circuit and int1
-   benches), the shortest so far. The CI run of commit 9d551c0 took
+   benches). The CI run of commit 9d551c0 took
    94 minutes (5501 s of spec, 685 ngspice CPU-minutes, 572 in the same
    eight benches, and 28 in int1_settle_final beside them on one core).
    The machine ran slower that day: int1_settle at ss took 929 s with
    that commit's ota1 and 931 s with the ota1 of commit 61ba387, run side
    by side, where no int1_settle run of the earlier CI run took more
    than 9.8 CPU-min.
+   The CI run of commit 784ad1a, on the same circuit, took 61 minutes
+   (3522 s of spec, 432 ngspice CPU-minutes, 369 in the eight benches,
+   at 6.0 to 7.9 CPU-s a whole-modulator clock), with no other
+   simulation on the machine.
 
 Eight 48-clock fast runs side by side cost 6.9 to 7.3 CPU-s a clock,
 against 6.4 for six side by side and 5.7 for a run alone, and a clock

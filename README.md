@@ -16,16 +16,16 @@ CLK, RST_N --> [clkgen] --> P1 P1E P2 P2E, P2Y P2N, P1M P2M, STROBE, CIX CIS, CH
 
 ## 1 Results
 
-The figures below are from the CI run of commit 9d551c0 (.ci/run on a clean clone with an empty HOME, 2026-12-25, 8 cores, 94 min), called the CI run below: SIGNOFF OPEN (only int1_resonator, in signoff/pending, failed) for signoff/core.toml and SIGNOFF OPEN for signoff/modulator.toml, where only signoff/pending items failed. Each figure says where ota1 and int1_sc came from: "merged" is the capacitance-only extraction of the drawn cells with parallel fingers merged, which every bench of signoff/modulator.toml takes, and "extracted" the finger-by-finger extraction that signoff/core.toml takes. The other blocks are always schematics. doc/results.rst gives every row at every corner.
+The figures below are from the CI run of commit 784ad1a (.ci/run on a clean clone with an empty HOME, 2026-12-25, 8 cores, 61 min), called the CI run below: SIGNOFF OPEN (only int1_resonator, in signoff/pending, failed) for signoff/core.toml and SIGNOFF OPEN for signoff/modulator.toml, where only signoff/pending items failed. Each figure says where ota1 and int1_sc came from: "merged" is the capacitance-only extraction of the drawn cells with parallel fingers merged, which every bench of signoff/modulator.toml takes, and "extracted" the finger-by-finger extraction that signoff/core.toml takes. The other blocks are always schematics. doc/results.rst gives every row at every corner.
 
 The headline rows come from the calibrated model, which takes its parameters from block decks run at the same corner inside its own bench, and from the decimator's benches. They are given in the following table.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| sndr_quiet (stretch 81 dB, met) | at least 78 dB | 82.67 | 83.52 | 81.33 | model, sndr_model, -6 dBFS, noise from .noise (estimate) |
-| sndr_fast | at least 70 dB | 72.30 | 73.05 | 72.20 | model, sndr_model |
+| sndr_quiet (stretch 81 dB, met) | at least 78 dB | 82.67 | 83.55 | 81.33 | model, sndr_model, -6 dBFS, noise from .noise (estimate) |
+| sndr_fast | at least 70 dB | 72.30 | 72.46 | 72.20 | model, sndr_model |
 | dc_level_quiet / dc_level_fast, worst of 20 samples | at most 2% FS | 0.024 / 0.058 | 0.024 / 0.062 | 0.024 / 0.058 | model, dc_model, untrimmed, 0 and ±50% |
-| agreement_quiet / agreement_fast | at most 1% FS | 0.027 / 0.030 | 0.020 / 0.043 | 0.050 / 0.028 | model against the transistors at +50%, agree_quiet and agree_fast |
+| agreement_quiet / agreement_fast | at most 1% FS | 0.027 / 0.030 | 0.020 / 0.039 | 0.050 / 0.028 | model against the transistors at +50%, agree_quiet and agree_fast |
 | decim_bench, decim_reset | 0 | 0 failures, 0 unknowns | | | RTL, Verilator bench on the model and Icarus reset test |
 | decim_setup / decim_hold | at least 0 ns | 152.78 / 0.103 | | | routed decimator, worst of slow and fast with 5% derate |
 | decim_route | 0 violations | 11, not met | | | 0 detailed-route; whole-chip density and fill rules of the kit's KLayout deck, pending (design notes, section 2.6) |
@@ -147,28 +147,28 @@ On a fresh machine the main job and the tests are run as follows. Each command b
 
 `make modulator` draws and extracts the core, runs agree_MODE at CORNER, and prints the DC level of the whole modulator at +50% input beside the model's; it passes when its row, modulator_fast or modulator_quiet, is met. `make profile CORNER=ff` runs the block decks of the model at that corner and writes build/params/ff.tcl, and `make sndr CORNER=ss MODE=quiet` runs the model from that file at -6 dBFS and prints its in-band SNDR, whose noise is the .noise estimate. `make decim` runs the decimator's Icarus reset test and Verilator bench (scripts/decim.tcl) and then the kit's stock OpenROAD flow on it (scripts/decim_flow.tcl, flow/sinc3/). `make core` draws the first integrator and signs it off. .ci/run installs the Debian packages, runs `make test` and then `signoff run` on signoff/core.toml and signoff/modulator.toml, and prints signoff/pending. While designing, one bench is run at one corner with `signoff sim signoff/modulator.toml BENCH --corner tt`. Outside CI, `make crossings` runs each block's shortest bench at the crossed corners, and `make regress` reruns the transients that once stopped on a time step too small.
 
-The CPU time of each bench is given in the following table. It comes from the CI run of commit 9d551c0: scripts/cpu_watch.sh read the CPU time and working folder of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed). The runs of signoff/modulator.toml take ota1 and int1_sc from the merged extraction, and those of signoff/core.toml from the finger-by-finger extraction.
+The CPU time of each bench is given in the following table. It comes from the CI run of commit 784ad1a: scripts/cpu_watch.sh read the CPU time and working folder of every ngspice process from ps every 5 s beside it (a figure is low by at most 5 s, and a run shorter than 5 s may be missed). The runs of signoff/modulator.toml take ota1 and int1_sc from the merged extraction, and those of signoff/core.toml from the finger-by-finger extraction.
 
 | Configuration / bench | Runs | CPU-min, all runs | CPU-min, longest run |
 |---|---|---|---|
-| modulator / agree_quiet, whole modulator (+50%, 217 clocks) | 3 | 141.1 | 47.9 |
-| modulator / modulator_tt (0 and -50%, both modes, 217 clocks each) | 4 | 132.1 | 35.9 |
-| modulator / agree_fast, whole modulator (+50%, 217 clocks) | 3 | 118.6 | 40.0 |
-| modulator / int1_gain (73 clocks of each mode, int1 and int2 with clkgen) | 3 | 58.1 | 19.8 |
-| modulator / mode_switch (28 quiet and 62 fast clocks) | 3 | 41.6 | 14.4 |
-| modulator / int1_settle | 3 | 40.2 | 14.2 |
-| modulator / startup (49 quiet clocks) | 3 | 23.5 | 7.8 |
-| modulator / power (45 clocks of each mode in turn) | 1 | 16.7 | 16.7 |
-| core / int1_settle_final (16 clocks at 1.28 MHz, fast mode) | 5 | 27.8 | 6.5 |
-| core / ota1_gain, ota1_loop | 8 each | 7.2, 4.8 | 1.1, 0.7 |
-| modulator / dc_model, ota1_gain and ota1_offset decks (20 samples a corner) | 113 seen | 31.2 | 0.6 |
-| modulator / ota1_offset (20 samples a corner) | 46 seen | 7.2 | 0.3 |
-| modulator / comparator_decide, clkgen_phases | 3 each | 4.6, 2.4 | 1.6, 0.8 |
-| every other run, block decks of the model benches and the faults among them | | 27.8 | 2.5 |
+| modulator / modulator_tt (0 and -50%, both modes, 217 clocks each) | 4 | 96.8 | 26.8 |
+| modulator / agree_quiet, whole modulator (+50%, 217 clocks) | 3 | 83.6 | 28.6 |
+| modulator / agree_fast, whole modulator (+50%, 217 clocks) | 3 | 68.3 | 23.1 |
+| modulator / int1_gain (73 clocks of each mode, int1 and int2 with clkgen) | 3 | 43.9 | 15.1 |
+| modulator / mode_switch (28 quiet and 62 fast clocks) | 3 | 27.9 | 9.4 |
+| modulator / int1_settle | 3 | 19.3 | 6.9 |
+| modulator / startup (49 quiet clocks) | 3 | 18.2 | 6.5 |
+| modulator / power (45 clocks of each mode in turn) | 1 | 10.8 | 10.8 |
+| core / int1_settle_final (16 clocks at 1.28 MHz, fast mode) | 5 | 17.9 | 4.0 |
+| core / ota1_gain, ota1_loop | 8 each | 2.8, 2.3 | 0.4, 0.4 |
+| modulator / dc_model, ota1_gain and ota1_offset decks (20 samples a corner) | 114 seen | 12.4 | 0.3 |
+| modulator / ota1_offset (20 samples a corner) | 44 seen | 6.0 | 0.3 |
+| modulator / comparator_decide, clkgen_phases | 3 each | 3.5, 2.0 | 1.2, 0.7 |
+| every other run, block decks of the model benches and the faults among them | | 16.0 | 0.5 |
 
-The ngspice runs add up to 685 CPU-minutes, 572 of them in the eight benches that simulate the whole modulator or int1 with clkgen. A whole-modulator clock costs 5.7 CPU-s in the fast mode and 6.6 in the quiet mode at tt with ngspice alone, during and just after the reset (48-clock runs at 0%, design notes, section 1.31), but 9.9 to 13.2 CPU-s over a 217-clock run in the CI run, where every core is busy. At reltol 1e-3 a clock would cost about 3.7 CPU-s, but a 216-clock quiet run at ff stopped on a time step too small at both step limits (design notes, section 1.32), so every deck keeps 1e-4.
+The ngspice runs add up to 432 CPU-minutes, 369 of them in the eight benches that simulate the whole modulator or int1 with clkgen. A whole-modulator clock costs 5.7 CPU-s in the fast mode and 6.6 in the quiet mode at tt with ngspice alone, during and just after the reset (48-clock runs at 0%, design notes, section 1.31), but 6.0 to 7.9 CPU-s over a 217-clock run in the CI run, where every core is busy (9.9 to 13.2 in the CI run of commit 9d551c0, on a day when the machine ran slower). At reltol 1e-3 a clock would cost about 3.7 CPU-s, but a 216-clock quiet run at ff stopped on a time step too small at both step limits (design notes, section 1.32), so every deck keeps 1e-4.
 
-The CI run of commit 9d551c0 (clean clone, empty HOME, 8 cores) took 94 min of wall time, 5501 s of it in the spec section of signoff/modulator.toml on all eight cores while signoff/core.toml ran beside it on one core (3276 s of spec), and was green: SIGNOFF OPEN for both configurations, where only signoff/pending items failed. One other ngspice run shared the machine for its first two minutes. The CI run of commit 61ba387 took 74 min and 493 CPU-minutes, with the longer NMOS cascodes in ota1 and without int1_settle_final. The machine ran slower on the day of the later run: there int1_settle at ss took 931 s with the earlier ota1 and 929 s with the present one, run side by side, against at most 9.8 CPU-min for any int1_settle run of the earlier CI run, and startup at ff took 801 and 798 s. The 30-minute aim is out of reach on this machine: the locked rows hold about 3,300 clocks of the whole circuit or of int1 with clkgen, which cost 6.4 to 13.2 CPU-s each on a loaded machine, 440 to 730 CPU-minutes, so the spec section cannot end in less than 55 to 90 minutes on eight cores (design notes, section 2.7). signoff/pending lists it as ci-time.
+The CI run of commit 784ad1a (clean clone, empty HOME, 8 cores) took 61 min of wall time, 3522 s of it in the spec section of signoff/modulator.toml on all eight cores while signoff/core.toml ran beside it on one core (1968 s of spec), and was green: SIGNOFF OPEN for both configurations, where only signoff/pending items failed. No other simulation shared the machine. The CI run of commit 9d551c0, on the same circuit, took 94 min and 685 CPU-minutes on a day when the machine ran slower: int1_settle at ss took 929 s in a signoff sim run that day, where no int1_settle run of the later CI run took more than 6.9 CPU-min. That of commit 61ba387 took 74 min and 493 CPU-minutes. The 30-minute aim is out of reach on this machine: the locked rows hold about 3,300 clocks of the whole circuit or of int1 with clkgen, which cost 6.0 to 13.2 CPU-s each on a loaded machine, 330 to 730 CPU-minutes, so the spec section cannot end in less than 41 to 90 minutes on eight cores (design notes, section 2.7). signoff/pending lists it as ci-time.
 
 ## 7 Open items
 
