@@ -1137,9 +1137,9 @@ some analyses only through source stepping, onto a wrong point: a p2 pole
 of 6.98 MHz where tt and ff give 22.2 and 20.1 MHz, 18.68 uVrms of
 fast-mode noise and 1.025 uVrms of flicker. The CI run of commit 9d551c0
 read the same 18.68 and 1.025 uVrms at ss; earlier CI runs had read 1.19
-uVrms of flicker there. With an iteration limit (itl1) of 1000 instead of ngspice's
-100, dynamic gmin stepping ended on one point in every analysis, at every
-order tried: both extractions, the wiring sorted, and four seeded shuffles
+uVrms of flicker there. With an iteration limit (itl1) of 1000 instead
+of ngspice's 100, dynamic gmin stepping ended on one point in every
+analysis, at every order tried: both extractions, the wiring sorted, and four seeded shuffles
 of it, each at tt, ss and ff (scratch runs of the noise deck). At ss that
 point gives 12.801, 20.674 and 1.189 uVrms and a p2 pole of 24.55 MHz;
 at tt and ff it gives the figures of both CI runs. Fix: the noise deck

@@ -42,6 +42,7 @@ function group(   first, second) {
 
 FNR == 1 {
     pass++
+    out = pass == 3 ? cell "_merged.spice.new" : cell "_fingers.spice"
 }
 
 # devices
@@ -104,7 +105,7 @@ FNR == 1 {
 
 /^\.ends/ && pass >= 3 {
     for (n = 1; n <= wires; n++)
-        print "C" (n - 1), wire[n] > (cell (pass == 3 ? "_merged.spice.new" : "_fingers.spice"))
+        print "C" (n - 1), wire[n] > out
     wires = 0
 }
 
@@ -112,12 +113,8 @@ FNR == 1 {
     $2 = cell
 }
 
-pass == 3 {
-    print > (cell "_merged.spice.new")
-}
-
-pass == 4 {
-    print > (cell "_fingers.spice")
+pass >= 3 {
+    print > out
 }
 
 END {
